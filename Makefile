@@ -1,0 +1,63 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+export TMPDIR := /tmp
+export PYTHONPATH := $(CURDIR)/python
+
+CONFIG := signoff/khutor_thermo.toml
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all setup netlists logic convert test pytest signoff clean
+
+all: netlists logic
+
+setup:
+	bash scripts/setup.sh
+
+# leaf schematics
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set lvs_netlist 1' \
+	  -o $(abspath $(@D)) -N $(@F) $< > $(@D)/$*.log 2>&1
+	@grep -qi '^\.subckt $*\b' $@ || { echo "xschem wrote no subcircuit $* (see $(@D)/$*.log)"; rm -f $@; exit 1; }
+
+# conversion logic
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+logic: build/logic/sar_logic.spice build/logic/sar_logic_cosim.vvp
+
+build/logic/sar_logic.spice: rtl/sar_logic.sv flow/synth_spice.tcl
+	@mkdir -p $(@D)
+	yosys -q -l $(@D)/synth.log -c flow/synth_spice.tcl
+
+# iverilog reports every specify path of the kit models it skips, so its
+# output goes to a log that is shown only on failure
+build/logic/sar_logic_cosim.vvp: rtl/sar_logic_cosim.sv rtl/sar_logic.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s sar_logic_cosim -o $@ $^ \
+	  -l $(KIT_VERILOG)/sg13g2_stdcell.v -l $(KIT_VERILOG)/sg13g2_udp.v > $(@D)/iverilog.log 2>&1 \
+	  || { cat $(@D)/iverilog.log; rm -f $@; exit 1; }
+
+# main job: one conversion at the typical corner
+convert: setup all
+	signoff sim $(CONFIG) convert --corner typical | tee build/convert.log
+	python3 -m khutor_trim.report build/convert.log
+
+# tests
+test: setup all pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+# every configuration in signoff/, whole
+signoff:
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || status=1; done; exit $$status
+
+clean:
+	rm -rf build

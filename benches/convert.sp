@@ -1,0 +1,40 @@
+* convert: one conversion of the whole macro on transistors
+
+.include ../spice/khutor_thermo.spice
+.include ../build/logic/sar_logic.spice
+.include lib/stimulus.inc
+
+* trim at mid-range
+Rtrim4 vdd trim4 10k
+Rtrim3 0 trim3 10k
+Rtrim2 0 trim2 10k
+Rtrim1 0 trim1 10k
+Rtrim0 0 trim0 10k
+
+Xdut vdd 0 vref clk start trim4 trim3 trim2 trim1 trim0
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done khutor_thermo
+
+.control
+tran 5n 15u
+
+* input sampled between E1 and E2
+meas tran vptat_v avg v(xdut.vptat) from=3u to=4u
+meas tran vref_v avg v(vref) from=3u to=4u
+meas tran vdd_v avg v(vdd) from=3u to=4u
+meas tran done_us when v(done)=0.6 rise=1
+
+* result held after E12 = 14 us
+let half = vdd_v / 2
+let code = 0
+foreach bit 9 8 7 6 5 4 3 2 1 0
+  meas tran level find v(code$bit) at=14.8u
+  let code = 2 * code + (level gt half)
+end
+
+* done must rise within 100 ns of E12, or the code is not this conversion's
+let done_late = abs(done_us - 14u) gt 100n
+let code_error_lsb = code + 0.5 - 1024 * vptat_v / vref_v + 1000 * done_late
+print code vptat_v code_error_lsb
+.endc
+
+.end

@@ -1,0 +1,219 @@
+# shared procedures of the command benches
+
+namespace eval bench {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+proc bench::is_number {text} {
+    variable number
+    return [regexp $number $text]
+}
+
+proc bench::setting {name} {
+    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
+        error "SIGNOFF_$name is not set: run this bench through signoff"
+    }
+    return $::env(SIGNOFF_$name)
+}
+
+# deck text around a body: the corner's models and the cells under test
+proc bench::deck {title body} {
+    set header [bench::setting HEADER]
+    set netlist [bench::setting NETLIST]
+    set cells $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+    return "* $title\n.include \"$header\"\n.include \"$netlist\"\n.include \"$cells\"\n$body\n.end\n"
+}
+
+# run one deck in the bench's folder; any ngspice error fails the bench
+proc bench::simulate {name text} {
+    set folder [bench::setting DIR]
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
+    set out [open $deck w]
+    puts -nonewline $out $text
+    close $out
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    set handle [open $log]
+    set output [read $handle]
+    close $handle
+    if {$status} {
+        error "ngspice failed on $deck: [string range $message 0 200]"
+    }
+    bench::check_log $output $log
+    return $output
+}
+
+proc bench::check_log {output {where log}} {
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector} $line]} {
+            error "ngspice: [string trim $line] (see $where)"
+        }
+    }
+}
+
+# every "name = number" line, as a dict of lists
+proc bench::values {output} {
+    set found [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![bench::is_number $value]} {
+                error "$name has no value: '$value'"
+            }
+            dict lappend found [string tolower $name] $value
+        }
+    }
+    return $found
+}
+
+# the last value printed under a name
+proc bench::value {values name} {
+    set name [string tolower $name]
+    if {![dict exists $values $name]} {
+        error "no value printed for $name"
+    }
+    return [lindex [dict get $values $name] end]
+}
+
+# output code from the levels of its bits, most significant first
+proc bench::code {levels threshold} {
+    if {[llength $levels] != 10} {
+        error "a code has 10 bits, not [llength $levels]"
+    }
+    set code 0
+    foreach level $levels {
+        if {![bench::is_number $level]} {
+            error "bit level '$level' is not a number"
+        }
+        set code [expr {2 * $code + ($level > $threshold)}]
+    }
+    return $code
+}
+
+# the value farthest from zero
+proc bench::worst {numbers} {
+    if {[llength $numbers] == 0} {
+        error "no values to choose from"
+    }
+    set chosen [lindex $numbers 0]
+    foreach number $numbers {
+        if {![bench::is_number $number]} {
+            error "'$number' is not a number"
+        }
+        if {abs($number) > abs($chosen)} {
+            set chosen $number
+        }
+    }
+    return $chosen
+}
+
+# the product's trim procedure and transfer line
+proc bench::python {args} {
+    variable root
+    set env_path [file join $root python]
+    if {[catch {exec env PYTHONPATH=$env_path python3 -m khutor_trim {*}$args} result]} {
+        error "khutor_trim $args: $result"
+    }
+    return [string trim $result]
+}
+
+proc bench::trim {code celsius {word 16}} {
+    return [bench::python trim $code $celsius --word $word]
+}
+
+proc bench::celsius {code} {
+    return [bench::python celsius $code]
+}
+
+proc bench::ideal_code {volts {vref 0.9}} {
+    return [bench::python code $volts --volts --vref $vref]
+}
+
+# trim pin sources through 10 kohm; level follows the named supply node
+proc bench::trim_pins {word {supply vdd}} {
+    if {![string is integer -strict $word] || $word < 0 || $word > 31} {
+        error "trim word '$word' is not 0 to 31"
+    }
+    set lines {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        set level [expr {($word >> $bit) & 1}]
+        if {$level} {
+            lappend lines "Rtrim$bit $supply trim$bit 10k"
+        } else {
+            lappend lines "Rtrim$bit 0 trim$bit 10k"
+        }
+    }
+    return [join $lines \n]
+}
+
+# one conversion of the macro with the RTL logic in d_cosim; returns the code
+proc bench::convert {name word {vdd ""} {temp ""}} {
+    variable root
+    set body ".include \"$root/spice/khutor_thermo.spice\"\n"
+    append body ".include \"$root/spice/sar_logic_cosim.spice\"\n"
+    append body ".include \"$root/benches/lib/stimulus.inc\"\n"
+    if {$vdd ne ""} {
+        # the last .param wins over the corner's
+        append body ".param vdd=$vdd\n"
+    }
+    append body [bench::trim_pins $word] \n
+    append body "Xfrontend vdd 0 trim4 trim3 trim2 trim1 trim0 vptat ptat_frontend\n"
+    append body "Xadc vdd 0 vref vptat track cmp_clk dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 cmp sar_adc\n"
+    append body "Xlogic vdd 0 clk start cmp track cmp_clk dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0\n"
+    append body "+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done sar_logic_cosim\n"
+    append body "Xwires vdd 0 vptat track cmp_clk khutor_thermo_wires\n"
+    append body ".control\n"
+    if {$temp ne ""} {
+        append body "option temp=$temp\n"
+    }
+    append body "tran 5n 15u\n"
+    append body "meas tran vptat_v avg v(vptat) from=3u to=4u\n"
+    append body "meas tran vdd_v avg v(vdd) from=3u to=4u\n"
+    append body "meas tran done_us when v(done)=0.6 rise=1\n"
+    foreach bit {9 8 7 6 5 4 3 2 1 0} {
+        append body "meas tran bit$bit find v(code$bit) at=14.8u\n"
+    }
+    append body ".endc\n"
+    set values [bench::values [bench::simulate $name [bench::deck "$name: conversion at trim $word" $body]]]
+    set done [bench::value $values done_us]
+    if {abs($done - 14e-6) > 100e-9} {
+        error "$name: done rose at $done s, not 12 clocks after the start edge at 2 us"
+    }
+    set levels {}
+    foreach bit {9 8 7 6 5 4 3 2 1 0} {
+        lappend levels [bench::value $values bit$bit]
+    }
+    return [bench::code $levels [expr {[bench::value $values vdd_v] / 2}]]
+}
+
+# operating points of the front end alone at several temperatures, supplies and trim words
+# returns a dict {temp vdd word} -> V_PTAT
+proc bench::frontend_points {name points} {
+    variable root
+    set body ".include \"$root/spice/ptat_frontend.spice\"\n"
+    append body "Vsup vdd_src 0 {vdd}\nRsup vdd_src vdd 1\n"
+    for {set bit 0} {$bit < 5} {incr bit} {
+        append body "Vtrim$bit trim_src$bit 0 0\nRtrim$bit trim_src$bit trim$bit 10k\n"
+    }
+    append body "Xfrontend vdd 0 trim4 trim3 trim2 trim1 trim0 vptat ptat_frontend\n"
+    append body ".control\n"
+    set index 0
+    foreach point $points {
+        lassign $point temp vdd word
+        append body "option temp=$temp\nalter vsup dc=$vdd\n"
+        for {set bit 0} {$bit < 5} {incr bit} {
+            append body "alter vtrim$bit dc=[expr {(($word >> $bit) & 1) * $vdd}]\n"
+        }
+        append body "op\nlet vptat_$index = v(vptat)\nprint vptat_$index\n"
+        incr index
+    }
+    append body ".endc\n"
+    set values [bench::values [bench::simulate $name [bench::deck "$name: front-end operating points" $body]]]
+    set found [dict create]
+    set index 0
+    foreach point $points {
+        dict set found $point [bench::value $values vptat_$index]
+        incr index
+    }
+    return $found
+}

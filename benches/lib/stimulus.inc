@@ -1,0 +1,28 @@
+* pins of khutor_thermo driven as the bench drives them
+
+* supply and reference
+Vsup vdd_src 0 {vdd}
+Rsup vdd_src vdd 1
+Vref vref_src 0 0.9
+Rref vref_src vref 100
+
+* clock 1 MHz, 2 ns edges
+Vclk clk_src 0 PULSE(0 {vdd} 0 2n 2n 498n 1u)
+Rclk clk_src clk 50
+
+* start rises on the falling edge before E0 = 2 us and falls a clock later
+Vstart start_src 0 PWL(0 0 1.5u 0 1.502u {vdd} 2.5u {vdd} 2.502u 0)
+Rstart start_src start 50
+
+* outputs into the next stage
+Xload9 l9 code9 vdd 0 sg13g2_inv_1
+Xload8 l8 code8 vdd 0 sg13g2_inv_1
+Xload7 l7 code7 vdd 0 sg13g2_inv_1
+Xload6 l6 code6 vdd 0 sg13g2_inv_1
+Xload5 l5 code5 vdd 0 sg13g2_inv_1
+Xload4 l4 code4 vdd 0 sg13g2_inv_1
+Xload3 l3 code3 vdd 0 sg13g2_inv_1
+Xload2 l2 code2 vdd 0 sg13g2_inv_1
+Xload1 l1 code1 vdd 0 sg13g2_inv_1
+Xload0 l0 code0 vdd 0 sg13g2_inv_1
+Xloaddone ldone done vdd 0 sg13g2_inv_1

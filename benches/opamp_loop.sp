@@ -1,0 +1,79 @@
+opamp_loop: phase margin of the ptat core loop through the Miller op-amp
+
+.include ../spice/ptat_frontend.spice
+
+vsup vdd_src 0 {vdd}
+rsup vdd_src vdd 1
+
+* trim at mid-range through the pin resistance
+rt4 vdd trim4 10k
+rt3 0 trim3 10k
+rt2 0 trim2 10k
+rt1 0 trim1 10k
+rt0 0 trim0 10k
+
+* front end built out here so the loop can be broken at the op-amp output
+xcore vdd 0 vg vcp va vb vptat nbias ptat_core
+xamp vdd 0 vb va vx nbias vcp ptat_opamp
+xstart vdd 0 vg vcp ptat_startup
+xtrim vdd 0 vptat trim4 trim3 trim2 trim1 trim0 ptat_trim
+xwires 0 vg vcp va vb vptat nbias ptat_frontend_wires
+
+* sampler input as the next stage
+xcs vptat cs cap_cmim w=29.5u l=29.5u
+rcs cs 0 1k
+
+* loop break: 0 V in series, current injected at the driver side
+vinj vg vx dc 0 ac 0
+iinj 0 vx dc 0 ac 0
+
+.nodeset v(vg)={vdd-0.6} v(vx)={vdd-0.6} v(vcp)={vdd-0.6} v(va)=0.68 v(vb)=0.68 v(nbias)=0.35 v(vptat)=0.5
+.nodeset v(xstart.kick)=0 v(xamp.o1)={vdd-0.4} v(xamp.d1)={vdd-0.4} v(xamp.tail)=0.4 v(xcore.q8)=0.64 v(xcore.pa)={vdd-0.15} v(xcore.pb)={vdd-0.15} v(xcore.po)={vdd-0.15}
+
+.control
+set num_threads=1
+
+* voltage injection
+alter vinj acmag=1
+alter iinj acmag=0
+ac dec 20 10 1g
+let tv = -v(vx)/v(vg)
+let fv = frequency
+setplot const
+let tvs = ac1.tv
+
+* current injection
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 20 10 1g
+let iload = -i(vinj)
+let ti = (1 - iload)/iload
+let tloop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let mag = abs(tloop)
+let phase = 180/pi*cph(tloop)
+
+* stabilising sign: the loop gain must be real and positive at low frequency
+let margin = -180
+if real(tloop[0]) > 0
+  let margin = 0
+  let n = length(mag)
+  let k = 1
+  let found = 0
+  while k < n
+    if found = 0
+      if mag[k] < 1
+        let fraction = ln(mag[k-1])/(ln(mag[k-1]) - ln(mag[k]))
+        let margin = 180 + phase[k-1] + fraction*(phase[k] - phase[k-1])
+        let found = 1
+        let fc = frequency[k-1]*exp(fraction*ln(frequency[k]/frequency[k-1]))
+        print fc
+      end
+    end
+    let k = k + 1
+  end
+end
+print mag[0] phase[0]
+echo pm_deg = $&margin
+.endc
+
+.end

@@ -1,0 +1,32 @@
+* power: one conversion and idle clocks of the whole macro on transistors, scaled to 10 kS/s
+
+.include ../spice/khutor_thermo.spice
+.include ../build/logic/sar_logic.spice
+.include lib/stimulus.inc
+
+* trim at mid-range
+Rtrim4 vdd trim4 10k
+Rtrim3 0 trim3 10k
+Rtrim2 0 trim2 10k
+Rtrim1 0 trim1 10k
+Rtrim0 0 trim0 10k
+
+Xdut vdd 0 vref clk start trim4 trim3 trim2 trim1 trim0
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done khutor_thermo
+
+.control
+tran 5n 20u
+
+* power drawn from the supply and reference sources
+let supply_w = -v(vdd_src) * i(vsup) - v(vref_src) * i(vref)
+
+* conversion from E0 = 2 us to E12 = 14 us, idle clocks from 15 to 20 us
+meas tran conversion_j integ supply_w from=2u to=14u
+meas tran idle_w avg supply_w from=15u to=20u
+
+* one conversion each 100 us, idle for the rest
+let power_uw = 1e6 * (conversion_j + idle_w * 88u) / 100u
+print power_uw idle_w conversion_j
+.endc
+
+.end

@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it and were given only the requirements and the plan. They worked concrete cases by hand from the kit's model cards and ran no simulation. A second reading of the plan against the specification followed, again without simulation. Every finding below was shown with a failing case. No limit of the specification was eased by any fix.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R1
+     - The array (1.24 pF) settled through 250 kohm with the top plates opening at E1.5, so a conversion that started from the previous DAC state read 2.3 LSB low at typical and 5 LSB low at slow, with a sign that follows temperature.
+     - serious
+     - The sampler tracks while idle, the top plates open at E2 (a 2 us window), and the output leg carries 2I into R2 of 110 kohm (tau 0.19 us at slow).
+     - The conversion rows, and a SAR-level case that converts right after a conversion at the other end of the input range. RESULT_R1
+   * - R2
+     - npn13G2's ideality rises 150 ppm/K, so the trimmed reading was 5.9 K high at 125 C and 2.3 K low at -40 C at every corner.
+     - serious
+     - An rsil section of about 5% of R1 lifts R1's temperature coefficient 150 ppm/K above R2's. This departs from an all-rppd core.
+     - temperature_error, and a recorded core run of trimmed error against temperature with and without the rsil section. RESULT_R2
+   * - R3
+     - The output leg's drain sits at V_PTAT and the branch legs' at V_BE, so a plain mirror read 0.5 to 2.7 K high at 125 C.
+     - serious
+     - Every leg is cascoded from one bias, and the slope is 2 LSB/K (0.70 V at 125 C) to leave room at 1.08 V.
+     - A recorded mirror-ratio run at 27 C/1.2 V, 125 C/1.08 V and -40 C/1.32 V, and temperature_error. RESULT_R3
+   * - R4
+     - The 27 C reading is itself quantised and a trim step at code 0 is larger than at mid-range, so the residual reached 1.26 K at 125 C and the corner budget 2.2 K.
+     - serious
+     - 16 bipolar units, a trim of +/-5% in 0.32% steps, and both terms in the budget (1.03 K).
+     - pytest cases of the trim procedure at words 0, 16 and 31 with the reading at both edges of its LSB (tests/test_trim.py), and mismatch_trimmed. RESULT_R4
+   * - R5
+     - The floating top plate was compared with vref through 100 ohm, so kickback stayed on one side (up to 7.5 LSB for an offset-sized pair), and the comparator's random offset was in no budget.
+     - serious
+     - The reference input is a matched capacitor reset to vref with the top plate, the input pair is 20 um2 or more, and the offset has a budget line.
+     - The conversion rows, and a recorded comparator-offset run over 50 mismatch samples. RESULT_R5
+   * - R6
+     - A held start never finished, done rose and fell on one edge, code was unknown for 12 clocks after the first start, and the code register took bit 0's trial value.
+     - serious
+     - Start acts on its rising edge from any state, a start still high at E12 chains the next conversion, done is a one-clock pulse, a start edge clears the SAR and code registers unless a result is stored on that edge, and code takes the last decision directly.
+     - An Icarus run of held, pulsed and mid-conversion starts and of alternating codes (tests/logic), until the logic bench exists; logic_reset later. RESULT_R6
+   * - R7
+     - With the op-amp inputs swapped the core latches with V_PTAT near vdd, so the start-up figure was near zero and the phase-margin bench found no crossover.
+     - serious
+     - The startup bench counts settling only to within 5% of the transfer line, and the phase-margin bench checks the sign of the DC loop gain.
+     - The planted fault opamp_inputs_swapped, which must fail the startup row. RESULT_R7
+   * - R8
+     - An uncompensated C_p fails the DNL row only above 10.5 fF, a route over the bus adds about 3 fF, and a script that sizes the bridge from extraction cancels its own fault.
+     - serious
+     - The bridge value is fixed in the schematic and the layout script. The circuit fault sizes the bridge as (32 C_u + C_p)/32, and the layout fault adds at least 12 fF to the LSB-side node.
+     - The two fault entries, which come with the model and the layout. Not built yet.
+   * - R9
+     - About 137 whole-macro conversions with transistor logic took 34 minutes or more on 8 cores before DRC, LVS, the flow and faults.
+     - serious
+     - Transistor-level logic in convert and power only, RTL logic in d_cosim with kit-cell drivers in the trim benches, and power from one conversion plus idle clocks.
+     - CPU time per conversion of both kinds and the whole CI time, recorded in the README. RESULT_R9
+   * - R10
+     - Output-leg mismatch at 0.29 V of headroom moved with temperature after trim, so the worst of 50 samples reached 3.6 K.
+     - serious
+     - Cascoded mirror devices of 100 um2 or more, and all terms in the budget (0.75 K sigma).
+     - mismatch_trimmed. RESULT_R10
+   * - R11
+     - The transistors keep about 0.6 K of non-gain error at 125 C, so a single-slope model trimmed on its own reading cannot agree within 0.5 C.
+     - serious
+     - The model takes V_PTAT at the five temperatures from core runs, the array and comparator from block runs, and applies the transistors' trim word.
+     - model_agreement. Not built yet.
+   * - R12
+     - Without a termination unit the input weighs 31 + 31/32 units, so the code is 0.87 LSB low at code 895.
+     - minor
+     - A termination unit samples and then holds at vss, and C_b = (32 C_u + C_p)/31.
+     - The conversion rows. RESULT_R12
+   * - R13
+     - Each unit leaks about 80 pA to the substrate at 125 C, so the 8x node's extra units steal 0.3% of the branch current and read 0.5 K high.
+     - minor
+     - Dummy units on the 1x node with the same junction area.
+     - temperature_error at 125 C, fast corner. RESULT_R13
+   * - R14
+     - n_F = 1.018 makes Delta V_BE rise 182 uV/K, which used up 2.9% of the downward trim.
+     - minor
+     - R2 designed for 182 uV/K.
+     - The untrimmed spread row's mean near zero. RESULT_R14
+   * - R15
+     - cap_cmim mismatch of 0.27% a unit gives 0.34 LSB sigma of DNL at the largest transition, which the nominal DNL row cannot see.
+     - minor
+     - A recorded model run over mismatch draws of the extracted array.
+     - That run, which comes with the model and the layout. Not built yet.
+   * - R16
+     - A start fed straight into the sequencer could leave zero or two states active.
+     - minor
+     - Start is synchronous to clk (it changes on the falling edge in every bench), and unused counter states return to idle.
+     - The Icarus run of tests/logic; the logic bench later. RESULT_R16
+
+Findings of the second reading
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - S1
+     - The pin table said code holds the last result until the next one, while the logic clears the code register on each start edge. A bias loop that reads code at any time after a pulsed start sees code 0 (-272.9 C) for 12 clocks, 12% of the time at 10 kS/s.
+     - serious
+     - The clearing stays, because without a reset pin it is what makes every output known after the first start edge. The pin table and the datasheet state that code is valid from done until the next start edge and reads 0 in between, and that a bias loop captures code on done. With start held high there is no start edge after the first, so code is held from one result to the next.
+     - The Icarus run of tests/logic checks code between a start edge and done; the datasheet's pin table.
+   * - S2
+     - The supply row compared whole codes, so with 0.5 C steps a shift of up to 1.9 LSB (0.95 C) could read as 0.5 C on one part and 1.0 C on another.
+     - serious
+     - The supply bench also finds, at each supply, the die temperature near 27 C where the next code begins, by bisection in five steps over 3 C (0.1 C resolution), and prints the larger of the whole-code and the fine shift.
+     - supply_sensitivity. RESULT_S2

@@ -1,0 +1,21 @@
+#!/usr/bin/env bash
+# installs what the build and tests use beyond the machine's EDA tools
+set -euo pipefail
+
+missing=()
+for tool in ngspice xschem yosys iverilog vvp signoff make; do
+    command -v "$tool" >/dev/null || missing+=("$tool")
+done
+if [ ${#missing[@]} -gt 0 ]; then
+    echo "setup: not on PATH: ${missing[*]} (the chip machine's EDA tools)" >&2
+    exit 1
+fi
+[ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: no ihp-sg13g2 under ${PDK_ROOT:-/opt/pdk}" >&2; exit 1; }
+
+if ! command -v tclsh >/dev/null; then
+    apt-get update -qq
+    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl >/dev/null
+fi
+if ! python3 -c 'import pytest' 2>/dev/null; then
+    python3 -m pip install -q pytest
+fi

@@ -1,0 +1,16 @@
+* estimated wire loads of the ptat front end, dropped once the block is drawn
+
+.subckt ptat_frontend_wires vss vg vcp va vb vptat nbias
+* mirror gate runs to five mirror legs, the start-up and the op-amp output, about 400 um of Metal2
+xcvg vg vss cparasitic c=40f
+* cascode gate runs beside the mirror gate
+xcvcp vcp vss cparasitic c=30f
+* 1x node spans the common-centroid array of 272 units and reaches the op-amp input
+xcva va vss cparasitic c=60f
+* 8x branch top is a short run from R1 to the op-amp input
+xcvb vb vss cparasitic c=20f
+* output leg to the trim string and on to the sampler's bus, about 300 um
+xcvptat vptat vss cparasitic c=50f
+* bias leg to the op-amp, about 150 um
+xcnbias nbias vss cparasitic c=15f
+.ends ptat_frontend_wires

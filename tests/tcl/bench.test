@@ -1,0 +1,106 @@
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] .. .. benches lib bench.tcl]
+
+# printed values
+
+test values-known "name = number lines, in lower case, all kept" -body {
+    bench::values "Circuit: x\nerror_c = 1.25\nnoise\nERROR_C = -2e-1\ncode = 600\n"
+} -result {error_c {1.25 -2e-1} code 600}
+
+test values-garbled "a name without a number fails" -body {
+    bench::values "error_c = nan\n"
+} -returnCodes error -match glob -result {error_c has no value*}
+
+test value-last "the last value of a name" -body {
+    bench::value {error_c {1.0 2.5}} error_c
+} -result 2.5
+
+test value-missing "a missing name fails" -body {
+    bench::value {code 600} error_c
+} -returnCodes error -result {no value printed for error_c}
+
+# codes from bit levels
+
+test code-known "levels of 1001011000 give 600" -body {
+    bench::code {1.2 0 0 1.19 0 1.2 1.2 0.01 0 0} 0.6
+} -result 600
+
+test code-msb-first "the first level is the most significant bit" -body {
+    list [bench::code {1.2 0 0 0 0 0 0 0 0 0} 0.6] [bench::code {0 0 0 0 0 0 0 0 0 1.2} 0.6]
+} -result {512 1}
+
+test code-short "nine levels fail" -body {
+    bench::code {1 0 0 0 0 0 0 0 0} 0.6
+} -returnCodes error -result {a code has 10 bits, not 9}
+
+test code-garbled "a level that is no number fails" -body {
+    bench::code {1 0 0 0 0 0 0 0 0 x} 0.6
+} -returnCodes error -match glob -result {bit level 'x'*}
+
+# worst value
+
+test worst-both-orders "the value farthest from zero, in either order" -body {
+    list [bench::worst {0.2 -1.5 0.9}] [bench::worst {0.9 -1.5 0.2}] [bench::worst {-0.3 1.1}] [bench::worst {1.1 -0.3}]
+} -result {-1.5 -1.5 1.1 1.1}
+
+test worst-empty "no values fail" -body {
+    bench::worst {}
+} -returnCodes error -result {no values to choose from}
+
+test worst-garbled "a value that is no number fails" -body {
+    bench::worst {0.1 abc}
+} -returnCodes error -match glob -result {'abc' is not a number}
+
+# logs
+
+test log-clean "a clean log passes" -body {
+    bench::check_log "Circuit: x\nDoing analysis at TEMP = 27\ncode = 5\n"
+} -result {}
+
+test log-error "an ngspice error fails" -body {
+    bench::check_log "Circuit: x\nError: no such vector v(x)\n"
+} -returnCodes error -match glob -result {ngspice: Error*}
+
+test log-timestep "a stopped transient fails" -body {
+    bench::check_log "doAnalyses: TRAN:  Timestep too small; time = 1e-6\n"
+} -returnCodes error -match glob -result {ngspice:*}
+
+# trim pins and settings
+
+test trim-pins "word 17 ties bits 0 and 4 high" -body {
+    bench::trim_pins 17
+} -result "Rtrim0 vdd trim0 10k\nRtrim1 0 trim1 10k\nRtrim2 0 trim2 10k\nRtrim3 0 trim3 10k\nRtrim4 vdd trim4 10k"
+
+test trim-pins-range "word 32 fails" -body {
+    bench::trim_pins 32
+} -returnCodes error -match glob -result {trim word '32'*}
+
+test setting-missing "a bench outside signoff fails" -setup {
+    array set saved [array get ::env SIGNOFF_TEMP]
+    unset -nocomplain ::env(SIGNOFF_TEMP)
+} -body {
+    bench::setting TEMP
+} -cleanup {
+    array set ::env [array get saved]
+} -returnCodes error -match glob -result {SIGNOFF_TEMP is not set*}
+
+# the product's trim procedure, through its command line
+
+test trim-known "a part 3% high at 27 C" -body {
+    bench::trim 618 27
+} -result 7
+
+test trim-garbled "a garbled code fails" -body {
+    bench::trim 6x0 27
+} -returnCodes error -match glob -result {khutor_trim trim 6x0*}
+
+test celsius-known "code 600 is 27.10 C" -body {
+    bench::celsius 600
+} -result 27.10
+
+test ideal-code "0.528 V is code 600" -body {
+    bench::ideal_code 0.528
+} -result 600
+
+cleanupTests
