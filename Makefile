@@ -45,7 +45,7 @@ build/logic/sar_logic_cosim.vvp: rtl/sar_logic_cosim.sv rtl/sar_logic.sv
 
 # main job: one conversion at the typical corner
 convert: setup all
-	signoff sim $(CONFIG) convert --corner typical | tee build/convert.log
+	signoff sim $(CONFIG) convert --corner typical --at temp=27 --out build/convert | tee build/convert.log
 	python3 -m khutor_trim.report build/convert.log
 
 # tests

@@ -15,13 +15,13 @@ rt0 0 trim0 10k
 * front end built out here so the loop can be broken at the op-amp output
 xcore vdd 0 vg vcp va vb vptat nbias ptat_core
 xamp vdd 0 vb va vx nbias vcp ptat_opamp
-xstart vdd 0 vg vcp ptat_startup
+xstart vdd 0 vg vcp nbias ptat_startup
 xtrim vdd 0 vptat trim4 trim3 trim2 trim1 trim0 ptat_trim
 xwires 0 vg vcp va vb vptat nbias ptat_frontend_wires
 
 * sampler input as the next stage
-xcs vptat cs cap_cmim w=29.5u l=29.5u
-rcs cs 0 1k
+xcs vptat cs cap_cmim w=29.44u l=29.44u
+rcs cs 0 2k
 
 * loop break: 0 V in series, current injected at the driver side
 vinj vg vx dc 0 ac 0
@@ -30,15 +30,37 @@ iinj 0 vx dc 0 ac 0
 .nodeset v(vg)={vdd-0.6} v(vx)={vdd-0.6} v(vcp)={vdd-0.6} v(va)=0.68 v(vb)=0.68 v(nbias)=0.35 v(vptat)=0.5
 .nodeset v(xstart.kick)=0 v(xamp.o1)={vdd-0.4} v(xamp.d1)={vdd-0.4} v(xamp.tail)=0.4 v(xcore.q8)=0.64 v(xcore.pa)={vdd-0.15} v(xcore.pb)={vdd-0.15} v(xcore.po)={vdd-0.15}
 
+* transfer line at the run's own temperature, for the operating-point check
+bline line 0 v=1.758e-3*(temper + 273.15)
+
 .control
 set num_threads=1
+
+* The configured shunt conductance stalls gmin and source stepping at -40 C, after which the
+* transient fallback lands in the latched state. It is dropped here, and the solve runs at
+* reltol 1e-3, which finds the same point as 1e-4 where both converge.
+option rshunt=1e20 reltol=1e-3
+
+* operating point: V_PTAT near the line and the branch tops balanced
+op
+setplot const
+let vptat_op = op1.vptat
+let line_op = op1.line
+let balance_op = abs(op1.va - op1.vb)
+let healthy = 1
+if abs(vptat_op - line_op) > 0.05*line_op
+  let healthy = 0
+end
+if balance_op > 2e-3
+  let healthy = 0
+end
+print vptat_op line_op balance_op
 
 * voltage injection
 alter vinj acmag=1
 alter iinj acmag=0
 ac dec 20 10 1g
 let tv = -v(vx)/v(vg)
-let fv = frequency
 setplot const
 let tvs = ac1.tv
 
@@ -54,7 +76,11 @@ let phase = 180/pi*cph(tloop)
 
 * stabilising sign: the loop gain must be real and positive at low frequency
 let margin = -180
+let positive = 0
 if real(tloop[0]) > 0
+  let positive = 1
+end
+if const.healthy * positive > 0
   let margin = 0
   let n = length(mag)
   let k = 1
@@ -72,7 +98,8 @@ if real(tloop[0]) > 0
     let k = k + 1
   end
 end
-print mag[0] phase[0]
+let dc_gain = mag[0]
+print dc_gain
 echo pm_deg = $&margin
 .endc
 

@@ -34,13 +34,14 @@ set num_threads=1
 save v(vptat)
 run
 
-* V_PTAT at the end of each code's window
+* V_PTAT at the end of each code's window, read off a uniform time grid
+linearize v(vptat)
 let vptat_code = vector(32)
 let code = 0
 while code < 32
   let when = 150e-6 + (code + 1)*4e-6 - 0.1e-6
-  meas tran sample find v(vptat) at=$&when
-  let vptat_code[code] = sample
+  let index = floor(when/0.05e-6 + 0.5)
+  let vptat_code[code] = v(vptat)[index]
   let code = code + 1
 end
 

@@ -11,6 +11,6 @@ xcva va vss cparasitic c=60f
 xcvb vb vss cparasitic c=20f
 * output leg to the trim string and on to the sampler's bus, about 300 um
 xcvptat vptat vss cparasitic c=50f
-* bias leg to the op-amp, about 150 um
-xcnbias nbias vss cparasitic c=15f
+* bias leg to the op-amp and the start-up release device, about 200 um
+xcnbias nbias vss cparasitic c=20f
 .ends ptat_frontend_wires

@@ -122,9 +122,9 @@ array set size {
     load_w 4u load_l 8u stage2_w 32u
     cc_w 52u rz_w 0.5u rz_l 580u
     cbias_w 2u cbias_l 10u
-    sense_w 0.15u sense_l 60u sensed_w 1u sensed_l 10u release_w 10u
-    pullup_count 12 pullup_w 0.15u pullup_l 30u
-    start_w 2u start_l 0.5u
+    release_w 0.5u release_l 15u
+    pullup_count 8 pullup_w 0.15u pullup_l 30u
+    start_w 1u start_l 2u
 }
 
 # ptat_core
@@ -195,23 +195,20 @@ finish ptat_opamp
 
 # ptat_startup
 begin ptat_startup
-foreach {kind name} {iopin vdd iopin vss iopin vg iopin vcp} {
+foreach {kind name} {iopin vdd iopin vss iopin vg iopin vcp ipin nbias} {
     port $kind $name
 }
 
-note "sense leg: a narrow copy of the mirror carries a few nA once the core runs"
-mos pmos MS [list S vdd G vg D sense B vdd] $size(sense_w) $size(sense_l)
-mos nmos MD [list D sense G sense S vss B vss] $size(sensed_w) $size(sensed_l)
-note "release device, ten times the sense diode"
-mos nmos MK [list D kick G sense S vss B vss] $size(release_w) $size(sensed_l)
-note "weak pull-up stack, gate at vss, a few nA"
+note "weak pull-up stack, gate at vss: 11 nA at 125 C slow, 43 nA at -40 C fast"
 set previous vdd
 for {set i 0} {$i < $size(pullup_count)} {incr i} {
     set next [expr {$i == $size(pullup_count) - 1 ? "kick" : "pu$i"}]
     mos pmos MU$i [list S $previous G vss D $next B vdd] $size(pullup_w) $size(pullup_l)
     set previous $next
 }
-note "start devices pull the mirror and cascode gates low while kick is high"
+note "release device on the bias leg: W/L = 0.033 beats the stack 1.5 times at -40 C and leaks under 4 nA at 125 C"
+mos nmos MK [list D kick G nbias S vss B vss] $size(release_w) $size(release_l)
+note "start devices pull the mirror and cascode gates low while kick is high, L = 2 um for low leakage when hot"
 mos nmos MST [list D vg G kick S vss B vss] $size(start_w) $size(start_l)
 mos nmos MSTC [list D vcp G kick S vss B vss] $size(start_w) $size(start_l)
 finish ptat_startup

@@ -46,7 +46,7 @@ proc bench::simulate {name text} {
 
 proc bench::check_log {output {where log}} {
     foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector} $line]} {
+        if {[regexp -nocase {^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such vector|unable to open|mismatched xspice} $line]} {
             error "ngspice: [string trim $line] (see $where)"
         }
     }
@@ -56,7 +56,8 @@ proc bench::check_log {output {where log}} {
 proc bench::values {output} {
     set found [dict create]
     foreach line [split $output \n] {
-        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+        # a measure prints its window after the value
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(\s+(from|to|targ|trig|at)=.*)?\s*$} $line -> name value]} {
             if {![bench::is_number $value]} {
                 error "$name has no value: '$value'"
             }
@@ -146,11 +147,31 @@ proc bench::trim_pins {word {supply vdd}} {
     return [join $lines \n]
 }
 
+# the core's operating point near 27 C, so an op finds the running core and not its zero-current state;
+# gmin stepping never converges here and only costs time before source stepping
+proc bench::nodeset {} {
+    return ".option gminsteps=0\n.nodeset v(xfrontend.vg)=\{vdd-0.59\} v(xfrontend.vcp)=\{vdd-0.582\} v(xfrontend.nbias)=0.29\n.nodeset v(xfrontend.va)=0.6155 v(xfrontend.vb)=0.6155 v(vptat)=0.527\n"
+}
+
+# the d_cosim logic with the project's path in place of $ROOT, which only
+# signoff's own decks expand
+proc bench::cosim_logic {} {
+    variable root
+    set handle [open [file join $root spice sar_logic_cosim.spice]]
+    set text [read $handle]
+    close $handle
+    set copy [file join [bench::setting DIR] sar_logic_cosim.spice]
+    set out [open $copy w]
+    puts -nonewline $out [string map [list {$ROOT} $root] $text]
+    close $out
+    return $copy
+}
+
 # one conversion of the macro with the RTL logic in d_cosim; returns the code
 proc bench::convert {name word {vdd ""} {temp ""}} {
     variable root
     set body ".include \"$root/spice/khutor_thermo.spice\"\n"
-    append body ".include \"$root/spice/sar_logic_cosim.spice\"\n"
+    append body ".include \"[bench::cosim_logic]\"\n"
     append body ".include \"$root/benches/lib/stimulus.inc\"\n"
     if {$vdd ne ""} {
         # the last .param wins over the corner's
@@ -162,6 +183,7 @@ proc bench::convert {name word {vdd ""} {temp ""}} {
     append body "Xlogic vdd 0 clk start cmp track cmp_clk dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0\n"
     append body "+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done sar_logic_cosim\n"
     append body "Xwires vdd 0 vptat track cmp_clk khutor_thermo_wires\n"
+    append body [bench::nodeset]
     append body ".control\n"
     if {$temp ne ""} {
         append body "option temp=$temp\n"
@@ -196,6 +218,7 @@ proc bench::frontend_points {name points} {
         append body "Vtrim$bit trim_src$bit 0 0\nRtrim$bit trim_src$bit trim$bit 10k\n"
     }
     append body "Xfrontend vdd 0 trim4 trim3 trim2 trim1 trim0 vptat ptat_frontend\n"
+    append body [bench::nodeset]
     append body ".control\n"
     set index 0
     foreach point $points {

@@ -8,6 +8,14 @@ test values-known "name = number lines, in lower case, all kept" -body {
     bench::values "Circuit: x\nerror_c = 1.25\nnoise\nERROR_C = -2e-1\ncode = 600\n"
 } -result {error_c {1.25 -2e-1} code 600}
 
+test values-measure "a measure's window after its value is read past" -body {
+    bench::values "vdd_v               =  1.199988e+00 from=  3.000000e-06 to=  4.000063e-06\ndone_us = 1.4e-05\n"
+} -result {vdd_v 1.199988e+00 done_us 1.4e-05}
+
+test values-trailing "a value with other text after it is not taken" -body {
+    bench::value [bench::values "vdd_v = 1.2 volts\n"] vdd_v
+} -returnCodes error -result {no value printed for vdd_v}
+
 test values-garbled "a name without a number fails" -body {
     bench::values "error_c = nan\n"
 } -returnCodes error -match glob -result {error_c has no value*}
@@ -64,6 +72,10 @@ test log-error "an ngspice error fails" -body {
 
 test log-timestep "a stopped transient fails" -body {
     bench::check_log "doAnalyses: TRAN:  Timestep too small; time = 1e-6\n"
+} -returnCodes error -match glob -result {ngspice:*}
+
+test log-cosim "a co-simulator that found no program fails" -body {
+    bench::check_log "/x/build/logic/sar_logic_cosim.vvp: Unable to open input file.\n"
 } -returnCodes error -match glob -result {ngspice:*}
 
 # trim pins and settings
