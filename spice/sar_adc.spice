@@ -56,8 +56,10 @@ Xdrvt vdd vss vref bus bt smp smp_b vdd en cdac_driver
 Xcdac top_msb top_lsb top_ref b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt vss sar_cdac
 
 * comparator
+* The tail stays on: switched with the reset switches, its start-up transient reached the
+* top plates while they opened and left 2.5 mV between them (about 3 LSB).
 Xclk clkc cmp_clk vdd vss sg13g2_buf_1
-Xcomparator vdd vss top_msb top_ref clkc rst_b cmp_latched sar_comparator
+Xcomparator vdd vss top_msb top_ref clkc vdd cmp_latched sar_comparator
 Xcmp cmp cmp_latched vdd vss sg13g2_buf_1
 
 Xwires vss top_msb top_lsb top_ref bus rst_b smp smp_b en en_b clkc

@@ -6,8 +6,8 @@ S {}
 E {}
 T {strongarm latch} 0 -640 0 0 0.3 0.3 {}
 T {input pair 10u/2u, 20 um2 each, for offset; both gates float on equal capacitance} 0 -80 0 0 0.2 0.2 {}
-T {tail 0.15u/40u, on through the whole conversion: a fraction of a uA, so the channel forms once at E2
-and the evaluation never kicks the floating inputs quickly} 0 -50 0 0 0.2 0.2 {}
+T {tail 0.15u/40u, on while active is high (always, in sar_adc): about 0.5 uA, so the pair's channels
+are formed before the top plates float and the evaluation never kicks the floating inputs quickly} 0 -50 0 0 0.2 0.2 {}
 T {cascodes at vdd hold the pair's drains still until the latch has decided} 560 -120 0 0 0.2 0.2 {}
 T {latch 1u/0.26u: longer than minimum, so its offset is small once divided by the pair's gain} 0 -20 0 0 0.2 0.2 {}
 T {sr latch holds cmp through precharge} 760 -640 0 0 0.3 0.3 {}
