@@ -18,11 +18,11 @@ Xdut vdd 0 vref clk start trim4 trim3 trim2 trim1 trim0
 * charge and current tolerances, so they are tightened here
 .option chgtol=1e-16 abstol=1e-13
 
-* operating point of the core near 27 C, so the op finds the running core and not its zero-current state;
-* gmin stepping never converges here and only costs time before source stepping
+* operating point of the core: the mirror, cascode and bias gates change little with temperature,
+* so these three lead the op to the running core at every temperature; gmin stepping never
+* converges here and only costs time before source stepping
 .option gminsteps=0
 .nodeset v(xdut.xfrontend.vg)={vdd-0.59} v(xdut.xfrontend.vcp)={vdd-0.582} v(xdut.xfrontend.nbias)=0.29
-.nodeset v(xdut.xfrontend.va)=0.6155 v(xdut.xfrontend.vb)=0.6155 v(xdut.vptat)=0.527
 
 .control
 tran 5n 20u

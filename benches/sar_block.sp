@@ -1,7 +1,7 @@
-* sar_block: three back-to-back conversions of sar_adc under the synthesised logic
+* sar_block: three back-to-back conversions of sar_adc under the RTL logic in d_cosim
 
 .include ../spice/sar_adc.spice
-.include ../build/logic/sar_logic.spice
+.include ../spice/sar_logic_cosim.spice
 
 * one supply as in the macro, with the converter's share read through Vsup
 Vmain vdd_src 0 {vdd}
@@ -24,7 +24,7 @@ Vin vin_src 0 PWL(0 0.70 8u 0.70 8.1u 0.41 20u 0.41 20.1u 0.528)
 Rin vin_src vin 110k
 
 Xlogic vdd_logic 0 clk start cmp track cmp_clk dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
-+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done sar_logic
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done sar_logic_cosim
 Xadc vdd 0 vref vin track cmp_clk dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 cmp sar_adc
 
 * wires between the blocks, as in the macro
@@ -92,9 +92,9 @@ end
 meas tran hold_reset_current avg i(vsup) from=36.35u to=36.48u
 meas tran hold_resolved_current avg i(vsup) from=36.85u to=36.98u
 meas tran track_current avg i(vsup) from=40.5u to=42u
-let hold_reset_na = -1e9 * hold_reset_current
-let hold_resolved_na = -1e9 * hold_resolved_current
-let track_na = -1e9 * track_current
+let hold_reset_na = 1e9 * hold_reset_current
+let hold_resolved_na = 1e9 * hold_resolved_current
+let track_na = 1e9 * track_current
 echo "hold_reset_na = $&hold_reset_na"
 echo "hold_resolved_na = $&hold_resolved_na"
 echo "track_na = $&track_na"
@@ -103,7 +103,7 @@ echo "track_na = $&track_na"
 meas tran charge_vdd integ i(vsup) from=14u to=26u
 meas tran charge_vref integ i(vref) from=14u to=26u
 meas tran vdd_level avg v(vdd) from=14u to=26u
-let energy_vdd_pj = -1e12 * charge_vdd * vdd_level
+let energy_vdd_pj = 1e12 * charge_vdd * vdd_level
 let energy_vref_pj = -1e12 * charge_vref * 0.9
 let power_10ksps_nw = (energy_vdd_pj + energy_vref_pj) * 10 + track_na * vdd_level * 0.88
 echo "energy_vdd_pj = $&energy_vdd_pj"

@@ -147,10 +147,10 @@ proc bench::trim_pins {word {supply vdd}} {
     return [join $lines \n]
 }
 
-# the core's operating point near 27 C, so an op finds the running core and not its zero-current state;
-# gmin stepping never converges here and only costs time before source stepping
+# mirror, cascode and bias gates, which change little with temperature and lead an op to the
+# running core; gmin stepping never converges here and only costs time before source stepping
 proc bench::nodeset {} {
-    return ".option gminsteps=0\n.nodeset v(xfrontend.vg)=\{vdd-0.59\} v(xfrontend.vcp)=\{vdd-0.582\} v(xfrontend.nbias)=0.29\n.nodeset v(xfrontend.va)=0.6155 v(xfrontend.vb)=0.6155 v(vptat)=0.527\n"
+    return ".option gminsteps=0\n.nodeset v(xfrontend.vg)=\{vdd-0.59\} v(xfrontend.vcp)=\{vdd-0.582\} v(xfrontend.nbias)=0.29\n"
 }
 
 # the d_cosim logic with the project's path in place of $ROOT, which only

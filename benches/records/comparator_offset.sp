@@ -53,7 +53,8 @@ if flip lt 3
 end
 meas tran crossing find v(top) at=$&t_flip
 let offset_mv = 1000 * (crossing - 0.9) - 0.05
-let offset_k = offset_mv / 1.758
+* referred to V_PTAT through the array's attenuation of 0.911 at the top plate
+let offset_k = offset_mv / 0.911 / 1.758
 * a one-point trim at 27 C leaves the fraction (300.15 K - T) / 300.15 K of it
 let trimmed_k_125c = offset_k * (300.15 - 398.15) / 300.15
 echo "first_flip = $&flip"

@@ -40,7 +40,7 @@ proc frontend::wrapper {suffix} {
 
 proc frontend::core_variant {suffix body} {
     set body [frontend::swap_line $body {^\.subckt ptat_core } ".subckt ptat_core_$suffix "]
-    return $body
+    return [frontend::swap_line $body {^\.ends ptat_core$} ".ends ptat_core_$suffix"]
 }
 
 # operating points of a front end over temperature at one supply and trim word, found by
@@ -56,11 +56,18 @@ proc frontend::sweep {name cells top vdd word temperatures {extra {}}} {
     }
     append body "Xfrontend vdd 0 trim4 trim3 trim2 trim1 trim0 vptat $top\n"
 
+    # Nodesets on the gates lead the first point to the running core. Without them source
+    # stepping fails on the metered core and the transient fallback stops on a small timestep.
+    # The gates follow this sweep's supply, not the corner's vdd parameter.
+    append body ".option gminsteps=0\n"
+    append body ".nodeset v(xfrontend.vg)=[expr {$vdd - 0.59}] v(xfrontend.vcp)=[expr {$vdd - 0.582}] v(xfrontend.nbias)=0.29\n"
+
     # The configured shunt conductance stalls gmin and source stepping of the core, so it is
     # dropped here. Every point is checked below.
     append body ".control\nset num_threads=1\noption rshunt=1e20\n"
-    set low [tcl::mathfunc::min {*}$temperatures 27]
-    set high [tcl::mathfunc::max {*}$temperatures 27]
+    # each sweep takes at least two points, since ngspice cannot index a vector of one
+    set low [tcl::mathfunc::min {*}$temperatures 26]
+    set high [tcl::mathfunc::max {*}$temperatures 28]
     foreach {stop step} [list $low -1 $high 1] {
         append body "dc temp 27 $stop $step\n"
         append body "let vptat_sweep = v(vptat)\nlet balance_sweep = v(xfrontend.va) - v(xfrontend.vb)\n"
