@@ -15,34 +15,28 @@ Xdut vdd 0 vref clk start trim4 trim3 trim2 trim1 trim0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done khutor_thermo
 
 * the gate netlist behind the 1 ohm supply stops at the first clock edge with the default
-* charge and current tolerances, so they are tightened here
-.option chgtol=1e-16 abstol=1e-13
-
-* operating point of the core: the mirror, cascode and bias gates change little with temperature,
-* so these three lead the op to the running core at every temperature; gmin stepping never
-* converges here and only costs time before source stepping
-.option gminsteps=0
-.nodeset v(xdut.xfrontend.vg)={vdd-0.59} v(xdut.xfrontend.vcp)={vdd-0.582} v(xdut.xfrontend.nbias)=0.29
+* charge tolerance, so it is tightened here
+.option chgtol=1e-16
 
 .control
-tran 5n 15u
+tran 20n 165u uic
 
-* input sampled between E1 and E2
-meas tran vptat_v avg v(xdut.vptat) from=3u to=4u
-meas tran vref_v avg v(vref) from=3u to=4u
-meas tran vdd_v avg v(vdd) from=3u to=4u
+* input sampled between E1 and E2 (153 and 154 us)
+meas tran vptat_v avg v(xdut.vptat) from=153u to=154u
+meas tran vref_v avg v(vref) from=153u to=154u
+meas tran vdd_v avg v(vdd) from=153u to=154u
 meas tran done_us when v(done)=0.6 rise=1
 
-* result held after E12 = 14 us
+* result held after E12 = 164 us
 let half = vdd_v / 2
 let code = 0
 foreach bit 9 8 7 6 5 4 3 2 1 0
-  meas tran level find v(code$bit) at=14.8u
+  meas tran level find v(code$bit) at=164.8u
   let code = 2 * code + (level gt half)
 end
 
 * done must rise within 100 ns of E12, or the code is not this conversion's
-let done_late = abs(done_us - 14u) gt 100n
+let done_late = abs(done_us - 164u) gt 100n
 let code_error_lsb = code + 0.5 - 1024 * vptat_v / vref_v + 1000 * done_late
 print code vptat_v code_error_lsb
 .endc

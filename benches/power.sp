@@ -15,24 +15,18 @@ Xdut vdd 0 vref clk start trim4 trim3 trim2 trim1 trim0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done khutor_thermo
 
 * the gate netlist behind the 1 ohm supply stops at the first clock edge with the default
-* charge and current tolerances, so they are tightened here
-.option chgtol=1e-16 abstol=1e-13
-
-* operating point of the core: the mirror, cascode and bias gates change little with temperature,
-* so these three lead the op to the running core at every temperature; gmin stepping never
-* converges here and only costs time before source stepping
-.option gminsteps=0
-.nodeset v(xdut.xfrontend.vg)={vdd-0.59} v(xdut.xfrontend.vcp)={vdd-0.582} v(xdut.xfrontend.nbias)=0.29
+* charge tolerance, so it is tightened here
+.option chgtol=1e-16
 
 .control
-tran 5n 20u
+tran 20n 170u uic
 
 * power drawn from the supply and reference sources
 let supply_w = -v(vdd_src) * i(vsup) - v(vref_src) * i(vref)
 
-* conversion from E0 = 2 us to E12 = 14 us, idle clocks from 15 to 20 us
-meas tran conversion_j integ supply_w from=2u to=14u
-meas tran idle_w avg supply_w from=15u to=20u
+* conversion from E0 = 152 us to E12 = 164 us, idle clocks from 165 to 170 us
+meas tran conversion_j integ supply_w from=152u to=164u
+meas tran idle_w avg supply_w from=165u to=170u
 
 * one conversion each 100 us, idle for the rest
 let power_uw = 1e6 * (conversion_j + idle_w * 88u) / 100u

@@ -24,32 +24,32 @@ Findings of the first review
      - npn13G2's ideality rises 150 ppm/K, so the trimmed reading was 5.9 K high at 125 C and 2.3 K low at -40 C at every corner.
      - serious
      - An rsil section of about 5% of R1 lifts R1's temperature coefficient 150 ppm/K above R2's. This departs from an all-rppd core.
-     - temperature_error, and a recorded core run of trimmed error against temperature with and without the rsil section. RESULT_R2
+     - temperature_error, and a recorded core run of trimmed error against temperature with and without the rsil section. Result: with the rsil section the ideally trimmed error stays within -0.13 to +0.21 K from -40 to 125 C, and within -0.40 to +0.10 K through the product trim. Without it the error runs from -2.1 K at -40 C to +5.4 K at 125 C (front-end record, typical, schematic).
    * - R3
      - The output leg's drain sits at V_PTAT and the branch legs' at V_BE, so a plain mirror read 0.5 to 2.7 K high at 125 C.
      - serious
      - Every leg is cascoded from one bias, and the slope is 2 LSB/K (0.70 V at 125 C) to leave room at 1.08 V.
-     - A recorded mirror-ratio run at 27 C/1.2 V, 125 C/1.08 V and -40 C/1.32 V, and temperature_error. RESULT_R3
+     - A recorded mirror-ratio run at 27 C/1.2 V, 125 C/1.08 V and -40 C/1.32 V, and temperature_error. Result: the ratio is 1.000427 at 27 C/1.2 V, 0.997219 at 125 C/1.08 V and 1.001243 at -40 C/1.32 V. After the trim this reads 1.28 K low at 125 C and 1.08 V, well over the 0.1 K that the budget gives the mirrors. A resized mirror (20 um by 5 um in four fingers) brought it to 0.22 K in a scratch operating point but is not applied yet (front-end record, typical, schematic, and the design note on the output mirror ratio).
    * - R4
      - The 27 C reading is itself quantised and a trim step at code 0 is larger than at mid-range, so the residual reached 1.26 K at 125 C and the corner budget 2.2 K.
      - serious
      - 16 bipolar units, a trim of +/-5% in 0.32% steps, and both terms in the budget (1.03 K).
-     - pytest cases of the trim procedure at words 0, 16 and 31 with the reading at both edges of its LSB (tests/test_trim.py), and mismatch_trimmed. RESULT_R4
+     - pytest cases of the trim procedure at words 0, 16 and 31 with the reading at both edges of its LSB (tests/test_trim.py), and mismatch_trimmed. Result: the 36 cases of tests/test_trim.py pass under `make test` (pytest, run on the workstation). mismatch_trimmed is reported by the CI run named in the README.
    * - R5
      - The floating top plate was compared with vref through 100 ohm, so kickback stayed on one side (up to 7.5 LSB for an offset-sized pair), and the comparator's random offset was in no budget.
      - serious
      - The reference input is a matched capacitor reset to vref with the top plate, the input pair is 20 um2 or more, and the offset has a budget line.
-     - The conversion rows, and a recorded comparator-offset run over 50 mismatch samples. RESULT_R5
+     - The conversion rows, and a recorded comparator-offset run over 50 mismatch samples. Result: with the first sizes the offset sigma was 2.65 mV (0.54 K at 125 C after the trim, against 0.25 K in the budget), mostly from the latch. With the input pair at 10u/4u and the latch NMOS at 2u/2u, 50 of 50 samples give 0.91 mV sigma, -1.7 to +2.0 mV, 0.20 K sigma at 125 C, and the decision at 0.1 LSB takes 99 ns (comparator records, typical, schematic).
    * - R6
      - A held start never finished, done rose and fell on one edge, code was unknown for 12 clocks after the first start, and the code register took bit 0's trial value.
      - serious
      - Start acts on its rising edge from any state, a start still high at E12 chains the next conversion, done is a one-clock pulse, a start edge clears the SAR and code registers unless a result is stored on that edge, and code takes the last decision directly.
-     - An Icarus run of held, pulsed and mid-conversion starts and of alternating codes (tests/logic), until the logic bench exists; logic_reset later. RESULT_R6
+     - An Icarus run of held, pulsed and mid-conversion starts and of alternating codes (tests/logic), until the logic bench exists; logic_reset later. Result: the Icarus run of tests/logic gives 12 results, 0 errors and 0 unknown outputs after the first start edge, with held, pulsed and mid-conversion starts (pytest, run on the workstation).
    * - R7
      - With the op-amp inputs swapped the core latches with V_PTAT near vdd, so the start-up figure was near zero and the phase-margin bench found no crossover.
      - serious
      - The startup bench counts settling only to within 5% of the transfer line, and the phase-margin bench checks the sign of the DC loop gain.
-     - The planted fault opamp_inputs_swapped, which must fail the startup row. RESULT_R7
+     - The planted fault opamp_inputs_swapped, which must fail the startup row. Result: with the patch applied the front end latches and settle_us reads 150 us against a limit of 50 us, so the startup row fails as it must (`signoff sim` of the startup bench on the patched copy at typical, schematic).
    * - R8
      - An uncompensated C_p fails the DNL row only above 10.5 fF, a route over the bus adds about 3 fF, and a script that sizes the bridge from extraction cancels its own fault.
      - serious
@@ -94,7 +94,7 @@ Findings of the first review
      - A start fed straight into the sequencer could leave zero or two states active.
      - minor
      - Start is synchronous to clk (it changes on the falling edge in every bench), and unused counter states return to idle.
-     - The Icarus run of tests/logic; the logic bench later. RESULT_R16
+     - The Icarus run of tests/logic; the logic bench later. Result: the same Icarus run passes (see R6).
 
 Findings of the second reading
 ------------------------------

@@ -5,11 +5,15 @@ V {}
 S {}
 E {}
 T {strongarm latch} 0 -640 0 0 0.3 0.3 {}
-T {input pair 10u/2u, 20 um2 each, for offset; both gates float on equal capacitance} 0 -80 0 0 0.2 0.2 {}
+T {input pair 10u/4u, 40 um2 each, for offset: its threshold mismatch gives 0.87 mV sigma (1.23 mV at 20 um2)
+both gates float on equal capacitance, about 78 fF each at reset} 0 -100 0 0 0.2 0.2 {}
 T {tail 0.15u/40u, on while active is high (always, in sar_adc): about 0.5 uA, so the pair's channels
-are formed before the top plates float and the evaluation never kicks the floating inputs quickly} 0 -50 0 0 0.2 0.2 {}
-T {cascodes at vdd hold the pair's drains still until the latch has decided} 560 -120 0 0 0.2 0.2 {}
-T {latch 1u/0.26u: longer than minimum, so its offset is small once divided by the pair's gain} 0 -20 0 0 0.2 0.2 {}
+are formed before the top plates float and the evaluation never kicks the floating inputs quickly} 0 -65 0 0 0.2 0.2 {}
+T {cascodes at vdd hold the pair's drains still until the latch has decided
+4u wide, because their threshold mismatch reaches the input at 0.035 of its value at 1u and about 0.01 at 4u} 760 -200 0 0 0.2 0.2 {}
+T {latch nmos 2u/2u: the pair's gain before the latch is only about 7, so at 1u/0.26u their mismatch gave 1.8 mV sigma,
+the largest term, and 0.37 mV at 2u/2u. A larger area slows the decision, 140 ns at 4u/2u.
+latch pmos 1u/0.5u for about 0.1 mV} 0 -30 0 0 0.2 0.2 {}
 T {sr latch holds cmp through precharge} 760 -640 0 0 0.3 0.3 {}
 T {latch outputs buffered by equal inverters, so the nor latch's state never loads them unequally} 760 -80 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -600 0 0 {name=p1 lab=vdd}
@@ -24,32 +28,32 @@ C {lab_pin.sym} 320 -170 0 0 {name=l1 lab=tail}
 C {lab_pin.sym} 280 -140 0 0 {name=l2 lab=active}
 C {lab_pin.sym} 320 -110 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 320 -140 0 0 {name=l4 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 -240 0 0 {name=M2 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -240 0 0 {name=M2 l=4u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -270 0 0 {name=l5 lab=dt}
 C {lab_pin.sym} 140 -240 0 0 {name=l6 lab=top}
 C {lab_pin.sym} 180 -210 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 180 -240 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -240 0 0 {name=M3 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -240 0 0 {name=M3 l=4u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 -270 0 0 {name=l9 lab=dr}
 C {lab_pin.sym} 420 -240 0 0 {name=l10 lab=ref}
 C {lab_pin.sym} 460 -210 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 460 -240 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 -340 0 0 {name=M4 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -340 0 0 {name=M4 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -370 0 0 {name=l13 lab=outt}
 C {lab_pin.sym} 140 -340 0 0 {name=l14 lab=outr}
 C {lab_pin.sym} 180 -310 0 0 {name=l15 lab=xt}
 C {lab_pin.sym} 180 -340 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 -340 0 0 {name=M5 l=0.26u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 -340 0 0 {name=M5 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 460 -370 0 0 {name=l17 lab=outr}
 C {lab_pin.sym} 420 -340 0 0 {name=l18 lab=outt}
 C {lab_pin.sym} 460 -310 0 0 {name=l19 lab=xr}
 C {lab_pin.sym} 460 -340 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -460 0 0 {name=M6 l=0.26u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -460 0 0 {name=M6 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -430 0 0 {name=l21 lab=outt}
 C {lab_pin.sym} 140 -460 0 0 {name=l22 lab=outr}
 C {lab_pin.sym} 180 -490 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 180 -460 0 0 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 -460 0 0 {name=M7 l=0.26u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -460 0 0 {name=M7 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 -430 0 0 {name=l25 lab=outr}
 C {lab_pin.sym} 420 -460 0 0 {name=l26 lab=outt}
 C {lab_pin.sym} 460 -490 0 0 {name=l27 lab=vdd}
@@ -84,12 +88,12 @@ C {lab_pin.sym} 1340 -390 0 0 {name=l81 lab=cmp}
 C {lab_pin.sym} 1300 -360 0 0 {name=l82 lab=qb}
 C {lab_pin.sym} 1340 -330 0 0 {name=l83 lab=vss}
 C {lab_pin.sym} 1340 -360 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -240 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -240 0 0 {name=M22 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -270 0 0 {name=l85 lab=xt}
 C {lab_pin.sym} 580 -240 0 0 {name=l86 lab=vdd}
 C {lab_pin.sym} 620 -210 0 0 {name=l87 lab=dt}
 C {lab_pin.sym} 620 -240 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 -240 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 -240 0 0 {name=M23 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 -270 0 0 {name=l89 lab=xr}
 C {lab_pin.sym} 660 -240 0 0 {name=l90 lab=vdd}
 C {lab_pin.sym} 700 -210 0 0 {name=l91 lab=dr}

@@ -183,23 +183,22 @@ proc bench::convert {name word {vdd ""} {temp ""}} {
     append body "Xlogic vdd 0 clk start cmp track cmp_clk dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0\n"
     append body "+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done sar_logic_cosim\n"
     append body "Xwires vdd 0 vptat track cmp_clk khutor_thermo_wires\n"
-    append body [bench::nodeset]
     append body ".control\n"
     if {$temp ne ""} {
         append body "option temp=$temp\n"
     }
-    append body "tran 5n 15u\n"
-    append body "meas tran vptat_v avg v(vptat) from=3u to=4u\n"
-    append body "meas tran vdd_v avg v(vdd) from=3u to=4u\n"
+    append body "tran 20n 165u uic\n"
+    append body "meas tran vptat_v avg v(vptat) from=153u to=154u\n"
+    append body "meas tran vdd_v avg v(vdd) from=153u to=154u\n"
     append body "meas tran done_us when v(done)=0.6 rise=1\n"
     foreach bit {9 8 7 6 5 4 3 2 1 0} {
-        append body "meas tran bit$bit find v(code$bit) at=14.8u\n"
+        append body "meas tran bit$bit find v(code$bit) at=164.8u\n"
     }
     append body ".endc\n"
     set values [bench::values [bench::simulate $name [bench::deck "$name: conversion at trim $word" $body]]]
     set done [bench::value $values done_us]
-    if {abs($done - 14e-6) > 100e-9} {
-        error "$name: done rose at $done s, not 12 clocks after the start edge at 2 us"
+    if {abs($done - 164e-6) > 100e-9} {
+        error "$name: done rose at $done s, not 12 clocks after the start edge at 152 us"
     }
     set levels {}
     foreach bit {9 8 7 6 5 4 3 2 1 0} {

@@ -1,17 +1,20 @@
 * pins of khutor_thermo driven as the bench drives them
 
 * supply and reference
-Vsup vdd_src 0 {vdd}
+* The macro powers up from zero with the specification's 100 us ramp, and the clock starts at
+* 150 us, after the start-up time allowed by the specification. A whole-macro operating point
+* does not converge (see the note on it), so the decks run from zero with uic.
+Vsup vdd_src 0 PWL(0 0 100u {vdd})
 Rsup vdd_src vdd 1
-Vref vref_src 0 0.9
+Vref vref_src 0 PWL(0 0 100u 0.9)
 Rref vref_src vref 100
 
-* clock 1 MHz, 2 ns edges
-Vclk clk_src 0 PULSE(0 {vdd} 0 2n 2n 498n 1u)
+* clock 1 MHz, 2 ns edges, from 150 us
+Vclk clk_src 0 PULSE(0 {vdd} 150u 2n 2n 498n 1u)
 Rclk clk_src clk 50
 
-* start rises on the falling edge before E0 = 2 us and falls a clock later
-Vstart start_src 0 PWL(0 0 1.5u 0 1.502u {vdd} 2.5u {vdd} 2.502u 0)
+* start rises on the falling edge before E0 = 152 us and falls a clock later
+Vstart start_src 0 PWL(0 0 151.5u 0 151.502u {vdd} 152.5u {vdd} 152.502u 0)
 Rstart start_src start 50
 
 * outputs into the next stage

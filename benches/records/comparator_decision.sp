@@ -12,8 +12,8 @@ Rcmp_clk cmp_clk_src cmp_clk 50
 
 * both inputs float on the capacitance of the array's top plate and are reset to vref
 * as in sar_adc; the input is stepped through 6.5 fF while the latch is in reset, and the
-* step counts about 60 fF of input pair and switch beside the array
-.param input_step={88u * (650f + 60f + 6.5f) / 6.5f}
+* step counts about 100 fF of input pair and switch beside the array
+.param input_step={88u * (650f + 100f + 6.5f) / 6.5f}
 Ctop top 0 650f
 Cref ref 0 650f
 Cstep_top step top 6.5f

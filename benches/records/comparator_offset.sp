@@ -19,6 +19,10 @@ Xdut vdd 0 top ref clkc vdd cmp sar_comparator
 Xclk clkc clk vdd 0 sg13g2_buf_1
 Xload cmp_seen cmp vdd 0 sg13g2_buf_1
 
+* behind the 1 ohm supply some mismatch samples stop with "timestep too small" at vdd just
+* after a clock edge at the default charge tolerance, so it is tightened as in the whole-macro decks
+.option chgtol=1e-16
+
 .control
 set num_threads=1
 save v(top) v(cmp) v(vdd)
@@ -53,8 +57,9 @@ if flip lt 3
 end
 meas tran crossing find v(top) at=$&t_flip
 let offset_mv = 1000 * (crossing - 0.9) - 0.05
-* referred to V_PTAT through the array's attenuation of 0.911 at the top plate
-let offset_k = offset_mv / 0.911 / 1.758
+* referred to V_PTAT through the array's attenuation at the top plate. It was 0.911 with the
+* 20 um2 pair, and the 40 um2 pair adds 38 fF to the 713 fF of the node.
+let offset_k = offset_mv / 0.865 / 1.758
 * a one-point trim at 27 C leaves the fraction (300.15 K - T) / 300.15 K of it
 let trimmed_k_125c = offset_k * (300.15 - 398.15) / 300.15
 echo "first_flip = $&flip"
