@@ -19,7 +19,7 @@ Xdut vdd 0 vref clk start trim4 trim3 trim2 trim1 trim0
 .option chgtol=1e-16
 
 .control
-tran 20n 165u uic
+tran 5n 165u uic
 
 * input sampled between E1 and E2 (153 and 154 us)
 meas tran vptat_v avg v(xdut.vptat) from=153u to=154u

@@ -19,7 +19,7 @@ Xdut vdd 0 vref clk start trim4 trim3 trim2 trim1 trim0
 .option chgtol=1e-16
 
 .control
-tran 20n 170u uic
+tran 5n 170u uic
 
 * power drawn from the supply and reference sources
 let supply_w = -v(vdd_src) * i(vsup) - v(vref_src) * i(vref)

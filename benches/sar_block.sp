@@ -45,6 +45,10 @@ Xload1 l1 code1 vdd_logic 0 sg13g2_inv_1
 Xload0 l0 code0 vdd_logic 0 sg13g2_inv_1
 Xloaddone ldone done vdd_logic 0 sg13g2_inv_1
 
+* behind the 1 ohm supply this deck stops with "timestep too small" at the default charge
+* tolerance, so it is tightened as in the whole-macro decks
+.option chgtol=1e-16
+
 * reset switches held off with the top plates 50 mV above the supply
 Xleak vdd_logic 0 vref leak_vin leak_bus leak_top leak_top leak_top vdd 0 vdd sampler
 Vleak_top leak_top 0 {vdd + 0.05}

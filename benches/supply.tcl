@@ -7,9 +7,13 @@ set supplies {1.08 1.2 1.32}
 set reading [bench::convert trim_reading 16 1.2 27]
 set word [bench::trim $reading 27]
 
-# whole codes at each supply
+# whole codes at each supply, run side by side
+set names {}
 foreach vdd $supplies {
-    set code($vdd) [bench::convert code_[string map {. {}} $vdd] $word $vdd $temp]
+    lappend names [list code_[string map {. {}} $vdd] $word $vdd $temp]
+}
+foreach vdd $supplies value [bench::convert_all $names] {
+    set code($vdd) $value
     puts "code_[string map {. {}} $vdd] = $code($vdd)"
 }
 set whole {}
@@ -18,20 +22,28 @@ foreach vdd {1.08 1.32} {
 }
 
 # the reading has 0.5 C steps, so also find where the code above the nominal one begins,
-# by bisection of the die temperature at each supply
+# by bisection of the die temperature at each supply, the three supplies side by side
 set target [expr {$code(1.2) + 1}]
 foreach vdd $supplies {
-    set low [expr {$temp - 1.5}]
-    set high [expr {$temp + 1.5}]
-    for {set step 0} {$step < 5} {incr step} {
-        set middle [expr {($low + $high) / 2.0}]
-        if {[bench::convert edge_[string map {. {}} $vdd]_$step $word $vdd $middle] >= $target} {
-            set high $middle
+    set low($vdd) [expr {$temp - 1.5}]
+    set high($vdd) [expr {$temp + 1.5}]
+}
+for {set step 0} {$step < 5} {incr step} {
+    set trials {}
+    foreach vdd $supplies {
+        set middle($vdd) [expr {($low($vdd) + $high($vdd)) / 2.0}]
+        lappend trials [list edge_[string map {. {}} $vdd]_$step $word $vdd $middle($vdd)]
+    }
+    foreach vdd $supplies value [bench::convert_all $trials] {
+        if {$value >= $target} {
+            set high($vdd) $middle($vdd)
         } else {
-            set low $middle
+            set low($vdd) $middle($vdd)
         }
     }
-    set edge($vdd) [expr {($low + $high) / 2.0}]
+}
+foreach vdd $supplies {
+    set edge($vdd) [expr {($low($vdd) + $high($vdd)) / 2.0}]
     puts "edge_c_[string map {. {}} $vdd] = [format %.3f $edge($vdd)]"
 }
 set fine {}

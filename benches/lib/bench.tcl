@@ -27,13 +27,24 @@ proc bench::deck {title body} {
 
 # run one deck in the bench's folder; any ngspice error fails the bench
 proc bench::simulate {name text} {
+    return [bench::finish [bench::launch $name $text]]
+}
+
+# start ngspice on one deck in the background; finish waits for it
+proc bench::launch {name text} {
     set folder [bench::setting DIR]
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
     set out [open $deck w]
     puts -nonewline $out $text
     close $out
-    set status [catch {exec ngspice -b $deck >& $log} message]
+    set channel [open |[list ngspice -b $deck >& $log] w]
+    return [list $channel $deck $log]
+}
+
+proc bench::finish {job} {
+    lassign $job channel deck log
+    set status [catch {close $channel} message]
     set handle [open $log]
     set output [read $handle]
     close $handle
@@ -147,12 +158,6 @@ proc bench::trim_pins {word {supply vdd}} {
     return [join $lines \n]
 }
 
-# mirror, cascode and bias gates, which change little with temperature and lead an op to the
-# running core; gmin stepping never converges here and only costs time before source stepping
-proc bench::nodeset {} {
-    return ".option gminsteps=0\n.nodeset v(xfrontend.vg)=\{vdd-0.59\} v(xfrontend.vcp)=\{vdd-0.582\} v(xfrontend.nbias)=0.29\n"
-}
-
 # the d_cosim logic with the project's path in place of $ROOT, which only
 # signoff's own decks expand
 proc bench::cosim_logic {} {
@@ -161,6 +166,10 @@ proc bench::cosim_logic {} {
     set text [read $handle]
     close $handle
     set copy [file join [bench::setting DIR] sar_logic_cosim.spice]
+    # a running conversion may be reading it
+    if {[file exists $copy]} {
+        return $copy
+    }
     set out [open $copy w]
     puts -nonewline $out [string map [list {$ROOT} $root] $text]
     close $out
@@ -169,6 +178,35 @@ proc bench::cosim_logic {} {
 
 # one conversion of the macro with the RTL logic in d_cosim; returns the code
 proc bench::convert {name word {vdd ""} {temp ""}} {
+    return [lindex [bench::convert_all [list [list $name $word $vdd $temp]]] 0]
+}
+
+# several conversions at once, each {name word vdd temp}; returns their codes in order
+proc bench::convert_all {conversions} {
+    set jobs {}
+    foreach conversion $conversions {
+        lassign $conversion name word vdd temp
+        lappend jobs [bench::launch $name [bench::conversion_deck $name $word $vdd $temp]]
+    }
+    set codes {}
+    set failure ""
+    foreach job $jobs conversion $conversions {
+        # every job is waited for, so none is left running when one fails
+        if {[catch {bench::conversion_code [lindex $conversion 0] [bench::finish $job]} result]} {
+            if {$failure eq ""} {
+                set failure $result
+            }
+        } else {
+            lappend codes $result
+        }
+    }
+    if {$failure ne ""} {
+        error $failure
+    }
+    return $codes
+}
+
+proc bench::conversion_deck {name word vdd temp} {
     variable root
     set body ".include \"$root/spice/khutor_thermo.spice\"\n"
     append body ".include \"[bench::cosim_logic]\"\n"
@@ -195,7 +233,12 @@ proc bench::convert {name word {vdd ""} {temp ""}} {
         append body "meas tran bit$bit find v(code$bit) at=164.8u\n"
     }
     append body ".endc\n"
-    set values [bench::values [bench::simulate $name [bench::deck "$name: conversion at trim $word" $body]]]
+    return [bench::deck "$name: conversion at trim $word" $body]
+}
+
+# the code of a conversion from its ngspice output
+proc bench::conversion_code {name output} {
+    set values [bench::values $output]
     set done [bench::value $values done_us]
     if {abs($done - 164e-6) > 100e-9} {
         error "$name: done rose at $done s, not 12 clocks after the start edge at 152 us"
@@ -207,33 +250,41 @@ proc bench::convert {name word {vdd ""} {temp ""}} {
     return [bench::code $levels [expr {[bench::value $values vdd_v] / 2}]]
 }
 
-# operating points of the front end alone at several temperatures, supplies and trim words
+# operating points of the front end alone at several temperatures, supplies and trim words,
+# each from a power-up along the specification's 100 us ramp, run side by side
 # returns a dict {temp vdd word} -> V_PTAT
 proc bench::frontend_points {name points} {
     variable root
-    set body ".include \"$root/spice/ptat_frontend.spice\"\n"
-    append body "Vsup vdd_src 0 {vdd}\nRsup vdd_src vdd 1\n"
-    for {set bit 0} {$bit < 5} {incr bit} {
-        append body "Vtrim$bit trim_src$bit 0 0\nRtrim$bit trim_src$bit trim$bit 10k\n"
-    }
-    append body "Xfrontend vdd 0 trim4 trim3 trim2 trim1 trim0 vptat ptat_frontend\n"
-    append body [bench::nodeset]
-    append body ".control\n"
+    set jobs {}
     set index 0
     foreach point $points {
         lassign $point temp vdd word
-        append body "option temp=$temp\nalter vsup dc=$vdd\n"
-        for {set bit 0} {$bit < 5} {incr bit} {
-            append body "alter vtrim$bit dc=[expr {(($word >> $bit) & 1) * $vdd}]\n"
-        }
-        append body "op\nlet vptat_$index = v(vptat)\nprint vptat_$index\n"
+        # a DC op of the front end alone converges only near -40 C, so each point powers up
+        set body ".include \"$root/spice/ptat_frontend.spice\"\n"
+        append body ".param vdd=$vdd\n"
+        append body "Vsup vdd_src 0 PWL(0 0 100u {vdd})\nRsup vdd_src vdd 1\n"
+        append body [bench::trim_pins $word] \n
+        append body "Xfrontend vdd 0 trim4 trim3 trim2 trim1 trim0 vptat ptat_frontend\n"
+        append body ".control\n"
+        append body "option temp=$temp\n"
+        append body "save v(vptat)\n"
+        append body "tran 0.1u 160u uic\n"
+        append body "meas tran early avg v(vptat) from=140u to=145u\n"
+        append body "meas tran vptat_$index avg v(vptat) from=155u to=160u\n"
+        append body "let drift_v = abs(vptat_$index - early)\n"
+        append body "print drift_v\n"
+        append body ".endc\n"
+        lappend jobs [bench::launch ${name}_$index [bench::deck "$name: front-end operating point $index" $body]]
         incr index
     }
-    append body ".endc\n"
-    set values [bench::values [bench::simulate $name [bench::deck "$name: front-end operating points" $body]]]
     set found [dict create]
     set index 0
-    foreach point $points {
+    foreach point $points job $jobs {
+        set values [bench::values [bench::finish $job]]
+        # settled within 0.1 LSB, or the point is not an operating point
+        if {[bench::value $values drift_v] > 88e-6} {
+            error "$name: V_PTAT still moves [bench::value $values drift_v] V at $point"
+        }
         dict set found $point [bench::value $values vptat_$index]
         incr index
     }

@@ -97,6 +97,51 @@ test setting-missing "a bench outside signoff fails" -setup {
     array set ::env [array get saved]
 } -returnCodes error -match glob -result {SIGNOFF_TEMP is not set*}
 
+# decks run side by side
+
+test launch-both "two decks run at once and both print" -setup {
+    set saved_dir [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) [makeDirectory side_by_side]
+} -body {
+    set first [bench::launch first "* first\nR1 a 0 1k\nI1 0 a 1m\n.control\nop\nlet level = v(a)\nprint level\n.endc\n.end\n"]
+    set second [bench::launch second "* second\nR1 a 0 2k\nI1 0 a 1m\n.control\nop\nlet level = v(a)\nprint level\n.endc\n.end\n"]
+    list [bench::value [bench::values [bench::finish $first]] level] [bench::value [bench::values [bench::finish $second]] level]
+} -cleanup {
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved_dir
+    removeDirectory side_by_side
+} -match glob -result {1.0*e+00 2.0*e+00}
+
+test launch-error "a deck that ngspice rejects fails" -setup {
+    set saved_dir [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) [makeDirectory rejected]
+} -body {
+    bench::finish [bench::launch rejected "* rejected\n.include missing_file.spice\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"]
+} -cleanup {
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved_dir
+    removeDirectory rejected
+} -returnCodes error -match glob -result {ngspice*}
+
+# a conversion's code from its output
+
+set conversion_output "vptat_v = 0.527\nvdd_v = 1.2\ndone_us = 1.64005e-04\n"
+foreach bit {9 8 7 6 5 4 3 2 1 0} level {1.2 0 0 1.2 0 1.2 1.2 0 0 0} {
+    append conversion_output "bit$bit = $level\n"
+}
+
+test conversion-known "bits 1001011000 read 600" -body {
+    bench::conversion_code known $conversion_output
+} -result 600
+
+test conversion-late "done a clock late fails" -body {
+    bench::conversion_code late [string map {1.64005e-04 1.65e-04} $conversion_output]
+} -returnCodes error -match glob -result {late: done rose at*}
+
+test conversion-missing "a missing bit fails" -body {
+    bench::conversion_code missing [string map {"bit0 = 0\n" ""} $conversion_output]
+} -returnCodes error -result {no value printed for bit0}
+
 # the product's trim procedure, through its command line
 
 test trim-known "a part 3% high at 27 C" -body {

@@ -35,6 +35,8 @@ The LSB is 0.5 K, or 0.879 mV of V_PTAT against a 0.9 V reference. From -40 to 1
 | E2 to E12 | bits 9 to 0, each decided on the falling clk edge and stored on the next rising edge |
 | E12 | code takes the result and done is high for one clock |
 
+The front end needs up to 50 us to settle after vdd has risen on a ramp of 100 us, so the first start edge must come at least 50 us after the ramp ends. The whole-macro benches ramp vdd and vref from zero over 100 us and give the first start edge at 151.5 us.
+
 A start still high at E12 starts the next conversion on that edge, so a held start gives one result every 12 clocks. With start held high there is no further start edge, and code holds each result until the next one. With a pulsed start, code reads 0 from each start edge until its done.
 
 Bias loops that read the code must capture it on done. A loop that samples code at any other time can see 0 (-272.9 C on the line) for up to 12 clocks after a start edge, which is 12% of the time at 10 kS/s.

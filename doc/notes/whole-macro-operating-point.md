@@ -4,4 +4,4 @@ The whole-macro decks (convert and power with the gate netlist, and the trim ben
 
 The decks now start from zero with uic. The supply and the reference rise together over the 100 us ramp of the specification, and the clock and the first start edge follow at 150 us, after the 50 us of start-up that the specification allows. This is how the part powers up, and it needs no nodesets. In a scratch run at typical and 27 C on the schematic, V_PTAT sat at 0.527438 V at 120 us and 0.527438 V at 140 us, equal to the operating point of the front end alone. The start-up row still checks the core from its zero-current state with its own bench.
 
-The operating-point procedure of the trim benches for the front end alone (V_PTAT at several temperatures, supplies and trim words) keeps the three gate nodesets, with which source stepping converges at -40, 27 and 125 C.
+The front end alone fares no better once mismatch is drawn. With the three gate nodesets its operating point at 27 C failed for every one of four mismatch samples at typical, and walking the temperature up from -40 C in steps of 17 C failed at the first step. The shared procedure that gives V_PTAT of the front end alone (core_mismatch and headroom) therefore also powers the front end up along the 100 us ramp from zero and reads V_PTAT from 155 to 160 us. It fails the bench if V_PTAT still moves by more than 0.1 LSB (88 uV) between 140 and 160 us.
