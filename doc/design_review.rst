@@ -64,7 +64,7 @@ Findings of the first review
      - Output-leg mismatch at 0.29 V of headroom moved with temperature after trim, so the worst of 50 samples reached 3.6 K.
      - serious
      - Cascoded mirror devices of 100 um2 or more, and all terms in the budget (0.75 K sigma).
-     - mismatch_trimmed. Result: conversions of 0.700, 0.410 and 0.528 V chained from the opposite DAC state read 796, 466 and 600, within +0.06 to -0.25 LSB, and the bus is within 0.015 LSB of the input at E2 (SAR converter records, typical, schematic). The whole-macro conversion row is reported by the CI run named in the README.0
+     - mismatch_trimmed. RESULT_R10
    * - R11
      - The transistors keep about 0.6 K of non-gain error at 125 C, so a single-slope model trimmed on its own reading cannot agree within 0.5 C.
      - serious
@@ -74,17 +74,17 @@ Findings of the first review
      - Without a termination unit the input weighs 31 + 31/32 units, so the code is 0.87 LSB low at code 895.
      - minor
      - A termination unit samples and then holds at vss, and C_b = (32 C_u + C_p)/31.
-     - The conversion rows. Result: conversions of 0.700, 0.410 and 0.528 V chained from the opposite DAC state read 796, 466 and 600, within +0.06 to -0.25 LSB, and the bus is within 0.015 LSB of the input at E2 (SAR converter records, typical, schematic). The whole-macro conversion row is reported by the CI run named in the README.2
+     - The conversion rows. RESULT_R12
    * - R13
      - Each unit leaks about 80 pA to the substrate at 125 C, so the 8x node's extra units steal 0.3% of the branch current and read 0.5 K high.
      - minor
      - Dummy units on the 1x node with the same junction area.
-     - temperature_error at 125 C, fast corner. Result: conversions of 0.700, 0.410 and 0.528 V chained from the opposite DAC state read 796, 466 and 600, within +0.06 to -0.25 LSB, and the bus is within 0.015 LSB of the input at E2 (SAR converter records, typical, schematic). The whole-macro conversion row is reported by the CI run named in the README.3
+     - temperature_error at 125 C, fast corner. RESULT_R13
    * - R14
      - n_F = 1.018 makes Delta V_BE rise 182 uV/K, which used up 2.9% of the downward trim.
      - minor
      - R2 designed for 182 uV/K.
-     - The untrimmed spread row's mean near zero. Result: conversions of 0.700, 0.410 and 0.528 V chained from the opposite DAC state read 796, 466 and 600, within +0.06 to -0.25 LSB, and the bus is within 0.015 LSB of the input at E2 (SAR converter records, typical, schematic). The whole-macro conversion row is reported by the CI run named in the README.4
+     - The untrimmed spread row's mean near zero. RESULT_R14
    * - R15
      - cap_cmim mismatch of 0.27% a unit gives 0.34 LSB sigma of DNL at the largest transition, which the nominal DNL row cannot see.
      - minor

@@ -221,6 +221,9 @@ proc bench::conversion_deck {name word vdd temp} {
     append body "Xlogic vdd 0 clk start cmp track cmp_clk dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0\n"
     append body "+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done sar_logic_cosim\n"
     append body "Xwires vdd 0 vptat track cmp_clk khutor_thermo_wires\n"
+    # without it some conversions stop with "timestep too small" at a clock edge (see the
+    # note on conversions and the shunt conductance)
+    append body ".option chgtol=1e-16\n"
     append body ".control\n"
     if {$temp ne ""} {
         append body "option temp=$temp\n"

@@ -16,3 +16,5 @@ The configuration then set rshunt = 1e12 for the operating point with floating t
 | no rshunt | runs (code 601) | runs (code 793) |
 
 Every run that finished read the same code, with V_PTAT equal within 7 uV. The decks no longer need an operating point with floating nodes, since they power up from zero with uic, so rshunt is dropped from the configuration. The cause inside the models is not known.
+
+Without rshunt the stops came back in other places. At typical on the schematic, the supply bench's trim conversion (27 C, 1.2 V, logic in d_cosim, maximum step 20 ns) stopped at 161.597 us with the same device named, and the whole-macro convert deck (gate netlist, chgtol = 1e-16, maximum step 5 ns) stopped at -40 C at 155.001 us. The trim conversion ran to the end with chgtol = 1e-16 added (done at 164.002 us), so every conversion deck of the trim benches now sets it too.
