@@ -74,7 +74,7 @@ Findings of the first review
      - Without a termination unit the input weighs 31 + 31/32 units, so the code is 0.87 LSB low at code 895.
      - minor
      - A termination unit samples and then holds at vss, and C_b = (32 C_u + C_p)/31.
-     - The conversion rows. RESULT_R12
+     - The conversion rows. Result: with the termination unit, SAR-level conversions of 0.700, 0.410 and 0.528 V read within +0.06 to -0.25 LSB (SAR converter records, typical, schematic). In the CI run named in the README the whole macro reads within -0.56 to +0.55 LSB at seven of the nine points of the convert bench; at typical -40 C and slow_cold 27 C ngspice stops at a clock edge and gives no figure (design note on that stop), so both conversion rows stay open.
    * - R13
      - Each unit leaks about 80 pA to the substrate at 125 C, so the 8x node's extra units steal 0.3% of the branch current and read 0.5 K high.
      - minor
@@ -117,4 +117,4 @@ Findings of the second reading
      - The supply row compared whole codes, so with 0.5 C steps a shift of up to 1.9 LSB (0.95 C) could read as 0.5 C on one part and 1.0 C on another.
      - serious
      - The supply bench also finds, at each supply, the die temperature near 27 C where the next code begins, by bisection in five steps over 3 C (0.1 C resolution), and prints the larger of the whole-code and the fine shift.
-     - supply_sensitivity. RESULT_S2
+     - supply_sensitivity. Result: at typical and 27 C the trim reading gives word 16, the whole codes are 599, 600 and 600 at 1.08, 1.2 and 1.32 V, and code 601 begins at 27.52, 27.52 and 27.42 C, so the larger shift is -0.5 C, at the limit (`signoff sim` of the supply bench at typical, schematic). The other corners are reported by the CI run named in the README.
