@@ -59,12 +59,12 @@ Findings of the first review
      - About 137 whole-macro conversions with transistor logic took 34 minutes or more on 8 cores before DRC, LVS, the flow and faults.
      - serious
      - Transistor-level logic in convert and power only, RTL logic in d_cosim with kit-cell drivers in the trim benches, and power from one conversion plus idle clocks.
-     - CPU time per conversion of both kinds and the whole CI time, recorded in the README. RESULT_R9
+     - CPU time per conversion of both kinds and the whole CI time, recorded in the README. Result: a gate-level conversion from the power-up takes about 1500 s of CPU, one in d_cosim 107 to 160 s, and the whole CI run took 58,175 s of CPU and 2 h 3 min on 8 cores (.ci/run of 2026-12-24).
    * - R10
      - Output-leg mismatch at 0.29 V of headroom moved with temperature after trim, so the worst of 50 samples reached 3.6 K.
      - serious
      - Cascoded mirror devices of 100 um2 or more, and all terms in the budget (0.75 K sigma).
-     - mismatch_trimmed. RESULT_R10
+     - mismatch_trimmed. Result: over 50 fixed-seed samples at typical the trimmed error stays within -1.9 to +1.6 C at -40, 27 and 125 C (CI run named in the README, schematic).
    * - R11
      - The transistors keep about 0.6 K of non-gain error at 125 C, so a single-slope model trimmed on its own reading cannot agree within 0.5 C.
      - serious
@@ -79,12 +79,12 @@ Findings of the first review
      - Each unit leaks about 80 pA to the substrate at 125 C, so the 8x node's extra units steal 0.3% of the branch current and read 0.5 K high.
      - minor
      - Dummy units on the 1x node with the same junction area.
-     - temperature_error at 125 C, fast corner. RESULT_R13
+     - temperature_error at 125 C, fast corner. Result: over the three corners, five temperatures and three supplies the trimmed error stays within -1.4 to +0.6 C, the worst at slow_cold, 125 C and 1.08 V (CI run named in the README, schematic).
    * - R14
      - n_F = 1.018 makes Delta V_BE rise 182 uV/K, which used up 2.9% of the downward trim.
      - minor
      - R2 designed for 182 uV/K.
-     - The untrimmed spread row's mean near zero. RESULT_R14
+     - The untrimmed spread row's mean near zero. Result: mean -/+ 3 sigma of 50 samples at typical reads -12.18 to +13.68 C, a mean of +0.75 C (CI run named in the README, schematic).
    * - R15
      - cap_cmim mismatch of 0.27% a unit gives 0.34 LSB sigma of DNL at the largest transition, which the nominal DNL row cannot see.
      - minor

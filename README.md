@@ -26,7 +26,30 @@ The pins, the transfer line, the timing and the trim are given in the datasheet 
 
 ## Results
 
-RESULTS_TABLE
+The table is signoff's spec/table.md from the .ci/run of 2026-12-24 on a clean clone (`signoff run signoff/khutor_thermo.toml`). Every figure comes from the schematic: no block is drawn or extracted yet, and no figure comes from the model, which is not built. The verdict of that run is SIGNOFF OPEN: the two conversion rows are not measured because ngspice stops at a clock edge at typical -40 C and slow_cold 27 C, and every open row stands in signoff/pending with its reason.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| whole macro on transistors: code + 0.5 against 1024 V_PTAT / V_REF, done 12 clocks after start | at least -2, at most 2 |  | LSB |  |  |  | not measured |
+| whole macro on transistors at every corner | at least -2, at most 2 |  | LSB |  |  |  | not measured |
+| reading after a one-point trim at 27 C and 1.2 V; transistors, with the extracted array | at least -2, at most 2 | -1.4 | C | slow_cold temp=125 vdd=1.08 | -1.4 | 0.6 | met on the schematic |
+| the same reading held to the stretch limit | at least -1, at most 1 | -1.4 | C | slow_cold temp=125 vdd=1.08 | -1.4 | 0.6 | missed on the schematic (stretch) |
+| core operating points at -40, 27 and 125 C with fixed-seed mismatch, trimmed at 27 C; every sample | at least -3.5, at most 3.5 | -1.9 | C | typical sample 18 | -1.9 | 1.6 | met on the schematic |
+| untrimmed reading error at 27 C, reported as mean -/+ 3 sigma | no limit | -12.179 | C | typical, 3sigma of 50 samples | -12.179 | 13.679 | measured on the schematic (stretch) |
+| reading shift over 1.08 to 1.32 V at 27 C; transistors | at least -0.5, at most 0.5 | -0.5 | C | typical temp=27 | -0.5 | 0.5 | met on the schematic |
+| trimmed V_PTAT at 125 C, so the output mirror keeps its headroom at 1.08 V | at most 0.85 | 0.69806 | V | typical temp=125 vdd=1.08 | 0.69709 | 0.69806 | met on the schematic |
+| smallest rise of V_PTAT from one trim code to the next, over all 31 steps | at least 0 | 0.2716 | % | slow_cold temp=125 | 0.2716 | 0.30216 | met on the schematic |
+| core loop through the Miller op-amp; schematic | at least 55 | 65.221 | deg | fast_hot temp=-40 | 65.221 | 70.895 | met on the schematic |
+| from the end of a 100 us supply ramp until V_PTAT stays within 0.5 LSB of its final value, which lies within 5% of the transfer line | at most 50 | 22.34 | us | slow_cold temp=125 | 0.62 | 22.34 | met on the schematic |
+| all supply and reference pins at 10 kS/s, clock running; transistors | at most 25 | 15.995 | uW | typical | 15.995 | 15.995 | met on the schematic |
+| model with the extracted array capacitances | at most 0.5 |  | LSB |  |  |  | not measured |
+| model against transistors, trimmed readings at -40, 0, 40, 85 and 125 C | at most 0.5 |  | C |  |  |  | not measured |
+| bounding box of the drawn bridge-capacitor array, reported | no limit |  | um2 |  |  |  | not measured (stretch) |
+| self-checking bench of the conversion logic around the model | at least 0, at most 0 |  | count |  |  |  | not measured |
+| outputs that are unknown after the start pulse | at least 0, at most 0 |  | count |  |  |  | not measured |
+| worst setup slack of the routed logic at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the routed logic at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| routing and DRC violations of the routed logic | at least 0, at most 0 |  | count |  |  |  | not measured |
 
 ## Set-up and use
 
@@ -58,4 +81,9 @@ Every test (pytest, tcltest and `signoff run` on each configuration in signoff/)
 
 ## CPU time
 
-CPU_TABLE
+| Run | CPU time | Source |
+|---|---|---|
+| one whole-macro conversion, gate netlist of the logic on kit cells, from the 150 us power-up | about 1500 s | convert bench at typical, 27 and 125 C, schematic |
+| one conversion with the logic in d_cosim (Icarus), from the power-up | 107 to 160 s | trimmed and supply benches, schematic |
+| the whole CI run (.ci/run, 8 cores) | 58,175 s user, 2 h 3 min wall | .ci/run of 2026-12-24, timed with /usr/bin/time |
+
