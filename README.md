@@ -26,7 +26,7 @@ The pins, the transfer line, the timing and the trim are given in the datasheet 
 
 ## Results
 
-The table is signoff's spec/table.md from the .ci/run of 2026-12-24 on a clean clone (`signoff run signoff/khutor_thermo.toml`). Every figure comes from the schematic: no block is drawn or extracted yet, and no figure comes from the model, which is not built. The verdict of that run is SIGNOFF OPEN: the two conversion rows are not measured because ngspice stops at a clock edge at typical -40 C and slow_cold 27 C, and every open row stands in signoff/pending with its reason.
+The table is signoff's spec/table.md from the .ci/run of 2026-12-24 on a clean clone with an empty HOME (`signoff run signoff/khutor_thermo.toml`). That clone had no ../shared beside it, so its lock check did not apply; the lock was compared on its own in a clone beside ../shared (`signoff run signoff/khutor_thermo.toml --only lock`: PASS, 2 of 2). Every figure comes from the schematic: no block is drawn or extracted yet, and no figure comes from the model, which is not built. The verdict of that run is SIGNOFF OPEN: the two conversion rows are not measured because ngspice stops at a clock edge at typical -40 C and slow_cold 27 C, and every open row stands in signoff/pending with its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -83,7 +83,7 @@ Every test (pytest, tcltest and `signoff run` on each configuration in signoff/)
 
 | Run | CPU time | Source |
 |---|---|---|
-| one whole-macro conversion, gate netlist of the logic on kit cells, from the 150 us power-up | about 1500 s | convert bench at typical, 27 and 125 C, schematic |
-| one conversion with the logic in d_cosim (Icarus), from the power-up | 107 to 160 s | trimmed and supply benches, schematic |
+| one whole-macro conversion, gate netlist of the logic on kit cells, from the 150 us power-up | about 1500 s | earlier single `signoff sim` runs of the convert bench at typical, 27 and 125 C, schematic, while the configuration still set rshunt; the CI run's logs do not record CPU per deck |
+| one conversion with the logic in d_cosim (Icarus), from the power-up | 107 to 160 s | earlier single `signoff sim` runs of the trimmed bench, schematic |
 | the whole CI run (.ci/run, 8 cores) | 58,175 s user, 2 h 3 min wall | .ci/run of 2026-12-24, timed with /usr/bin/time |
 
