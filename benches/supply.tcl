@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] lib bench.tcl]
 set temp [bench::setting TEMP]
 set supplies {1.08 1.2 1.32}
 
-set reading [bench::convert trim_reading 16 1.2 27]
+set reading [bench::trim_reading]
 set word [bench::trim $reading 27]
 
 # whole codes at each supply, run side by side
@@ -22,13 +22,20 @@ foreach vdd {1.08 1.32} {
 }
 
 # the reading has 0.5 C steps, so also find where the code above the nominal one begins,
-# by bisection of the die temperature at each supply, the three supplies side by side
+# by bisection of the die temperature at each supply, the three supplies side by side.
+# The edge lies within 1.5 C of the row's temperature, below it where the whole code there
+# has reached the target already; four steps leave 0.09 C of the 1.5 C.
 set target [expr {$code(1.2) + 1}]
 foreach vdd $supplies {
-    set low($vdd) [expr {$temp - 1.5}]
-    set high($vdd) [expr {$temp + 1.5}]
+    if {$code($vdd) >= $target} {
+        set low($vdd) [expr {$temp - 1.5}]
+        set high($vdd) $temp
+    } else {
+        set low($vdd) $temp
+        set high($vdd) [expr {$temp + 1.5}]
+    }
 }
-for {set step 0} {$step < 5} {incr step} {
+for {set step 0} {$step < 4} {incr step} {
     set trials {}
     foreach vdd $supplies {
         set middle($vdd) [expr {($low($vdd) + $high($vdd)) / 2.0}]
@@ -43,6 +50,10 @@ for {set step 0} {$step < 5} {incr step} {
     }
 }
 foreach vdd $supplies {
+    # a bound 1.5 C away that never moved leaves the edge possibly outside the window
+    if {$low($vdd) == $temp - 1.5 || $high($vdd) == $temp + 1.5} {
+        error "the next code at $vdd V does not begin within 1.5 C of $temp C"
+    }
     set edge($vdd) [expr {($low($vdd) + $high($vdd)) / 2.0}]
     puts "edge_c_[string map {. {}} $vdd] = [format %.3f $edge($vdd)]"
 }

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] lib bench.tcl]
 set temp [bench::setting TEMP]
 set vdd [bench::setting VDD]
 
-set reading [bench::convert trim_reading 16 1.2 27]
+set reading [bench::trim_reading]
 set word [bench::trim $reading 27]
 set code [bench::convert reading $word $vdd $temp]
 

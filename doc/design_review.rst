@@ -116,5 +116,5 @@ Findings of the second reading
    * - S2
      - The supply row compared whole codes, so with 0.5 C steps a shift of up to 1.9 LSB (0.95 C) could read as 0.5 C on one part and 1.0 C on another.
      - serious
-     - The supply bench also finds, at each supply, the die temperature near 27 C where the next code begins, by bisection in five steps over 3 C (0.1 C resolution), and prints the larger of the whole-code and the fine shift.
+     - The supply bench also finds, at each supply, the die temperature near 27 C where the next code begins, by bisection in four steps over the 1.5 C on the side of 27 C that its whole code there points to (0.09 C resolution), and prints the larger of the whole-code and the fine shift.
      - supply_sensitivity. Result: at typical and 27 C the trim reading gives word 16, the whole codes are 599, 600 and 600 at 1.08, 1.2 and 1.32 V, and code 601 begins at 27.52, 27.52 and 27.42 C, so the larger shift is -0.5 C, at the limit (`signoff sim` of the supply bench at typical, schematic). The other corners are reported by the CI run named in the README.

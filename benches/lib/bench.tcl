@@ -181,6 +181,56 @@ proc bench::convert {name word {vdd ""} {temp ""}} {
     return [lindex [bench::convert_all [list [list $name $word $vdd $temp]]] 0]
 }
 
+# the trim reading: one conversion at 27 C and 1.2 V with the mid-range word. Its deck is the
+# same at every point of a corner and sample (the deck sets its own temperature and supply),
+# so the first point of a run to claim it converts it in its own folder, and the others of the
+# same corner and sample, in trimmed and supply alike, wait for that code and read it.
+proc bench::trim_reading {} {
+    set spec [file dirname [file dirname [bench::setting DIR]]]
+    set folder [file join $spec shared]
+    file mkdir $folder
+    # a mismatch sample has a seed of its own
+    set seed none
+    if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
+        set seed $::env(SIGNOFF_SEED)
+    }
+    set key [string map {. p - m} "trim_reading_[bench::setting CORNER]_seed$seed"]
+    set result [file join $folder $key.code]
+    if {![catch {open [file join $folder $key.claim] {WRONLY CREAT EXCL}} claim]} {
+        puts $claim [bench::setting DIR]
+        close $claim
+        set failed [catch {bench::convert trim_reading 16 1.2 27} code]
+        set out [open $result.part w]
+        puts $out [expr {$failed ? "failed: $code" : $code}]
+        close $out
+        file rename -force $result.part $result
+        if {$failed} {
+            error $code
+        }
+        return $code
+    }
+    puts "trim_reading: taken from the run in [string trim [bench::read_file [file join $folder $key.claim]]]"
+    # a conversion takes minutes; 3600 polls of 1 s bound the wait
+    for {set poll 0} {$poll < 3600} {incr poll} {
+        if {[file exists $result]} {
+            set code [string trim [bench::read_file $result]]
+            if {![string is integer -strict $code]} {
+                error "trim reading of [bench::setting CORNER]: $code"
+            }
+            return $code
+        }
+        after 1000
+    }
+    error "trim reading of [bench::setting CORNER]: no code after 3600 polls"
+}
+
+proc bench::read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # several conversions at once, each {name word vdd temp}; returns their codes in order
 proc bench::convert_all {conversions} {
     set jobs {}

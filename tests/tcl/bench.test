@@ -160,4 +160,37 @@ test ideal-code "0.528 V is code 600" -body {
     bench::ideal_code 0.528
 } -result 600
 
+# the shared trim reading, read by a point that did not claim it
+
+proc shared_point {text} {
+    set spec [file join $::shared_base run[incr ::shared_runs] spec]
+    file mkdir [file join $spec trimmed point] [file join $spec shared]
+    set ::env(SIGNOFF_DIR) [file join $spec trimmed point]
+    set ::env(SIGNOFF_CORNER) typical
+    unset -nocomplain ::env(SIGNOFF_SEED)
+    set claim [open [file join $spec shared trim_reading_typical_seednone.claim] w]
+    puts $claim [file join $spec trimmed other]
+    close $claim
+    set out [open [file join $spec shared trim_reading_typical_seednone.code] w]
+    puts $out $text
+    close $out
+}
+set ::shared_runs 0
+set ::shared_base [makeDirectory shared_runs]
+
+test trim-reading-shared "a code converted by another point is read" -body {
+    shared_point 601
+    bench::trim_reading
+} -output "*taken from the run in*other*" -match glob -result 601
+
+test trim-reading-failed "a failed conversion of the claiming point fails the reader" -body {
+    shared_point "failed: ngspice: timestep too small"
+    bench::trim_reading
+} -output * -match glob -returnCodes error -result {trim reading of typical: failed: ngspice*}
+
+test trim-reading-garbled "a garbled shared code fails" -body {
+    shared_point 6o1
+    bench::trim_reading
+} -output * -match glob -returnCodes error -result {trim reading of typical: 6o1}
+
 cleanupTests

@@ -17,4 +17,24 @@ At typical and -40 C on the schematic, the convert deck (gate netlist of sar_log
 
 With the front end or the logic behind its own filter the stop stays, so the named device is not where the solver fails; only a near-ideal supply node carries the run through. In the CI run named in the README the same stop came at two of the nine points of the convert bench: typical at -40 C (155.001 us, as above) and slow_cold at 27 C (157.001 us). The other seven points ran to the end, among them -40 C at slow_cold and at fast_hot, so the stop does not follow temperature. It is a solver failure at single points, not a property of the circuit that a change of the circuit was seen to move.
 
+A second set of scratch runs copied the two stopping decks of that CI run (`ngspice -b` in build/work/exp, one change each; a maximum step of 100 ns reaches the stop in about 3 minutes instead of 20):
+
+| Deck | Change | Result |
+|---|---|---|
+| typical, -40 C | KLU in place of Sparse | runs: code 466, -0.03 LSB, 1686 s of CPU |
+| typical, -40 C | KLU, maximum step 10 ns | runs: code 466, -0.03 LSB, 992 s |
+| typical, -40 C | KLU, maximum step 20 ns | stops at 153.000 us |
+| typical, -40 C | KLU, maximum step 100 ns | stops at 152.000 us |
+| typical, -40 C | KLU, 100 ns, breakpoints every 5 ns from 149 us | stops at 159.001 us |
+| typical, -40 C | itl4 = 100 | stops at 155.001 us |
+| slow_cold, 27 C | KLU | stops at 159.001 us |
+| typical, -40 C, 100 ns | vdd of the logic taken from the ideal source | runs past 154 us |
+| typical, -40 C, 100 ns | vdd of sar_adc taken from the ideal source | runs past 154 us |
+| typical, -40 C, 100 ns | vdd of the front end taken from the ideal source | stops at 152.000 us, trouble with node vdd |
+| typical, -40 C, 100 ns | bench supply through 1 mohm | runs past 154 us |
+| typical, -40 C, 100 ns | gmin 1e-9; rshunt 1e9; cshunt 1e-17 or 1e-16; trapezoidal | each stops at 152 to 153 us |
+| typical, -40 C, 100 ns | the 256 npn13G2 of the core as npn13G2_5t with the thermal node on vss | stops at 152.000 us |
+
+KLU carries one of the two points and not the other, so it is not a cure, and the decks keep Sparse so that the CI points stay as they were measured. The stop needs the logic and sar_adc on one node behind the 1 ohm: with either of them fed from the ideal source, or the 1 ohm made 1 mohm, the run goes on. In the run just before the stop, internal nodes of the logic's flip-flops sit 0.11 V above vdd and 0.14 V below ground and relax by a few mV every 65 ns; whether they take part in the stop was not tested.
+
 The architecture's source impedance of 1 ohm stays in the bench, so the two points have no figure, and conversion_typical and conversion stand in signoff/pending. The cause inside the simulator is not found.
