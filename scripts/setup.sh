@@ -17,5 +17,10 @@ if ! command -v tclsh >/dev/null; then
     DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl >/dev/null
 fi
 if ! python3 -c 'import pytest' 2>/dev/null; then
-    python3 -m pip install -q pytest
+    # a Debian python3 refuses pip and takes pytest from apt
+    python3 -m pip install -q pytest 2>/dev/null || {
+        apt-get update -qq
+        DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-pytest >/dev/null
+    }
 fi
+python3 -c 'import pytest' || { echo "setup: pytest could not be installed" >&2; exit 1; }
