@@ -15,11 +15,13 @@ Xdut vdd 0 vref clk start trim4 trim3 trim2 trim1 trim0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done khutor_thermo
 
 * the gate netlist behind the 1 ohm supply stops at the first clock edge with the default
-* charge tolerance, so it is tightened here
-.option chgtol=1e-16
+* charge tolerance, so it is tightened here; KLU with a 10 ns step (see the note on the CI run time)
+.option chgtol=1e-16 klu
 
 .control
-tran 5n 165u uic
+* only what the measures read is kept, which holds each run near 100 MB instead of gigabytes
+save v(xdut.vptat) v(vref) v(vdd) v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+tran 10n 165u uic
 
 * input sampled between E1 and E2 (153 and 154 us)
 meas tran vptat_v avg v(xdut.vptat) from=153u to=154u

@@ -19,6 +19,8 @@ Xdut vdd 0 vref clk start trim4 trim3 trim2 trim1 trim0
 .option chgtol=1e-16
 
 .control
+* only what the measures read is kept, which holds each run near 100 MB instead of gigabytes
+save v(vdd_src) v(vref_src) i(vsup) i(vref)
 tran 5n 170u uic
 
 * power drawn from the supply and reference sources

@@ -278,6 +278,8 @@ proc bench::conversion_deck {name word vdd temp} {
     if {$temp ne ""} {
         append body "option temp=$temp\n"
     }
+    # only what the measures read is kept
+    append body "save v(vptat) v(vdd) v(done)[join [lmap bit {9 8 7 6 5 4 3 2 1 0} {string cat " v(code$bit)"}] {}]\n"
     append body "tran 20n 165u uic\n"
     append body "meas tran vptat_v avg v(vptat) from=153u to=154u\n"
     append body "meas tran vdd_v avg v(vdd) from=153u to=154u\n"
