@@ -14,4 +14,30 @@ Two things cost the most for what they gave. Every point of trimmed and every co
 
 Fix: the trim reading is converted once for each corner and sample of a run, by the first point to claim it, and the others of trimmed and supply read its code (bench::trim_reading; the reading point's log names the run that converted it). The supply bench bisects the half of the window that the whole code points to, in four steps, which leaves the same 0.09 C as five steps over the whole window. Together these drop 54 of the 147 d_cosim conversions, leaving 93. The decks themselves, their solver settings and their time lines are unchanged, so every deck that ran before and is still run runs as it did.
 
-Faster decks were tried and not taken. A maximum step of 500 ns in place of 20 ns in the d_cosim conversions cut a conversion from 357 to 274 s, and KLU to 270 s, but a longer step into a clock edge is what made the gate-level decks stop (see the note on the clock-edge stop), and reltol 1e-3 (163 s) changed the code at typical and 27 C from 600 to 599.
+Faster decks were tried and not taken at first. A maximum step of 500 ns in place of 20 ns in the d_cosim conversions cut a conversion from 357 to 274 s, and KLU to 270 s, but a longer step into a clock edge is what made the gate-level decks stop (see the note on the clock-edge stop), and reltol 1e-3 (163 s) changed the code at typical and 27 C from 600 to 599.
+
+## Second round
+
+The cut above still left about 45,000 s of CPU, and the CI time of the specification is 30 minutes. Scratch runs (`ngspice -b` in build/work, typical, schematic, one deck at a time) showed where a conversion spends its time:
+
+| Deck | Simulated | CPU |
+|---|---|---|
+| d_cosim conversion, 20 ns step, chgtol 1e-16 | 0 to 150 us (power-up) | 50 s |
+| the same | 0 to 165 us (power-up and conversion) | 198 s |
+| the same, V_PTAT from an ideal source in place of the front end | 0 to 165 us | 101 s |
+| the front end alone | 0 to 165 us | 19 s |
+
+The 15 us of the conversion cost three times the 150 us of the power-up: 19,400 of the 27,000 time points, 5,000 of them rejected, fall on the clock edges and the comparator's decisions. The d_cosim decks then do not gain much from a shorter power-up. The gate-level decks do, since their 5 ns step holds the power-up to 30,000 points.
+
+| Change | Result | Taken |
+|---|---|---|
+| d_cosim conversions with the default chgtol and a 500 ns step | 80 s instead of 208 s, same code and V_PTAT within 68 uV at 27 C; but in a whole trimmed and supply run 10 of about 95 conversions stopped with "timestep too small" 120 to 170 ns after a falling clock edge | no: a stopped simulation is an ngspice error and voids its run; running it again with other settings would hide that error |
+| gate-level conversion from a supply step at 0 s, with .ic on the 621 front-end nodes from the front end alone at 150 us and the clock from 20 us | 27 C: V_PTAT 0.281 V at 23 us instead of 0.528 V, code 973; -40 C with the same .ic: V_PTAT 0.200 V, then stopped at 25 us | no: the core leaves the given state and shows the start-up relaxation of the note on the supply step |
+| gate-level conversion with KLU and a 10 ns step (chgtol 1e-16 kept) | each of the 9 points of the convert bench in 440 to 840 s of wall time, one core each, against about 1,600 s; the same two points stop (typical -40 C at 158.001 us, slow_cold 27 C at 154.001 us), and the seven others read within -0.56 to +0.55 LSB, as before (`signoff sim ... convert`, build/s_convert) | yes |
+| `save` of the measured vectors alone in convert, power and the d_cosim decks | the same code and V_PTAT to the last digit in a scratch pair of d_cosim decks; a gate-level run had grown past 1.1 GB of memory, most of it for vectors that nothing reads | yes |
+
+The power deck keeps Sparse and the 5 ns step: it is one run and met, and any change of solver moves its clock-edge stops.
+
+## Result
+
+The second .ci/run of 2026-12-24, on a clean clone with the changes of both rounds, took 4277 s on 8 cores (30,099 s of CPU) and ended SIGNOFF OPEN with the same table as the first. The power run, started late by signoff's order, was the last to finish (1695 s). On 2 cores the run would still take about 4 h; a further cut needs the clock-edge stop of the gate-level and d_cosim decks found, so that the longer steps of the scratch runs can be used.

@@ -35,6 +35,6 @@ A second set of scratch runs copied the two stopping decks of that CI run (`ngsp
 | typical, -40 C, 100 ns | gmin 1e-9; rshunt 1e9; cshunt 1e-17 or 1e-16; trapezoidal | each stops at 152 to 153 us |
 | typical, -40 C, 100 ns | the 256 npn13G2 of the core as npn13G2_5t with the thermal node on vss | stops at 152.000 us |
 
-KLU carries one of the two points and not the other, so it is not a cure, and the decks keep Sparse so that the CI points stay as they were measured. The stop needs the logic and sar_adc on one node behind the 1 ohm: with either of them fed from the ideal source, or the 1 ohm made 1 mohm, the run goes on. In the run just before the stop, internal nodes of the logic's flip-flops sit 0.11 V above vdd and 0.14 V below ground and relax by a few mV every 65 ns; whether they take part in the stop was not tested.
+KLU carries one of the two points and not the other, so it is not a cure. The convert deck later took KLU with a 10 ns step to halve its CPU time (see the note on the CI run time); with it the same two points stop, at 158.001 us (typical, -40 C) and 154.001 us (slow_cold, 27 C), and the other seven read as before. Why the scratch run of the table with KLU and 10 ns ran through at typical -40 C, while the convert deck with the same two settings stops there, was not found. The stop needs the logic and sar_adc on one node behind the 1 ohm: with either of them fed from the ideal source, or the 1 ohm made 1 mohm, the run goes on. In the run just before the stop, internal nodes of the logic's flip-flops sit 0.11 V above vdd and 0.14 V below ground and relax by a few mV every 65 ns; whether they take part in the stop was not tested.
 
 The architecture's source impedance of 1 ohm stays in the bench, so the two points have no figure, and conversion_typical and conversion stand in signoff/pending. The cause inside the simulator is not found.
