@@ -19,7 +19,7 @@ Xdut vdd 0 vref clk start trim4 trim3 trim2 trim1 trim0
 .option chgtol=1e-16 klu
 
 .control
-* only what the measures read is kept, which holds each run near 100 MB instead of gigabytes
+* only what the measures read is kept: with every vector a gate-level run grew past 1.1 GB
 save v(xdut.vptat) v(vref) v(vdd) v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 10n 165u uic
 

@@ -19,7 +19,7 @@ Xdut vdd 0 vref clk start trim4 trim3 trim2 trim1 trim0
 .option chgtol=1e-16
 
 .control
-* only what the measures read is kept, which holds each run near 100 MB instead of gigabytes
+* only what the measures read is kept: with every vector a gate-level run grew past 1.1 GB
 save v(vdd_src) v(vref_src) i(vsup) i(vref)
 tran 5n 170u uic
 

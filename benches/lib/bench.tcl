@@ -10,6 +10,13 @@ proc bench::is_number {text} {
     return [regexp $number $text]
 }
 
+proc bench::read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 proc bench::setting {name} {
     if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
         error "SIGNOFF_$name is not set: run this bench through signoff"
@@ -45,9 +52,7 @@ proc bench::launch {name text} {
 proc bench::finish {job} {
     lassign $job channel deck log
     set status [catch {close $channel} message]
-    set handle [open $log]
-    set output [read $handle]
-    close $handle
+    set output [bench::read_file $log]
     if {$status} {
         error "ngspice failed on $deck: [string range $message 0 200]"
     }
@@ -162,9 +167,7 @@ proc bench::trim_pins {word {supply vdd}} {
 # signoff's own decks expand
 proc bench::cosim_logic {} {
     variable root
-    set handle [open [file join $root spice sar_logic_cosim.spice]]
-    set text [read $handle]
-    close $handle
+    set text [bench::read_file [file join $root spice sar_logic_cosim.spice]]
     set copy [file join [bench::setting DIR] sar_logic_cosim.spice]
     # a running conversion may be reading it
     if {[file exists $copy]} {
@@ -222,13 +225,6 @@ proc bench::trim_reading {} {
         after 1000
     }
     error "trim reading of [bench::setting CORNER]: no code after 3600 polls"
-}
-
-proc bench::read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # several conversions at once, each {name word vdd temp}; returns their codes in order
