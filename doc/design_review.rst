@@ -59,7 +59,7 @@ Findings of the first review
      - About 137 whole-macro conversions with transistor logic took 34 minutes or more on 8 cores before DRC, LVS, the flow and faults.
      - serious
      - Transistor-level logic in convert and power only, RTL logic in d_cosim with kit-cell drivers in the trim benches, and power from one conversion plus idle clocks.
-     - CPU time per conversion of both kinds and the whole CI time, recorded in the README. Result: a gate-level conversion from the power-up takes 440 to 840 s with KLU and a 10 ns step, one in d_cosim 198 s alone, and the whole CI run took 30,099 s of CPU and 1 h 11 min on 8 cores (second .ci/run of 2026-12-24; the first took 58,175 s and 2 h 3 min).
+     - CPU time per conversion of both kinds and the whole CI time, recorded in the README. Result: a gate-level conversion from the power-up takes 427 to 826 s with KLU and a 10 ns step, one in d_cosim 198 s alone, and the whole CI run took 28,218 s of CPU and 1 h 7 min on 8 cores (third .ci/run of 2026-12-24; the first took 58,175 s and 2 h 3 min).
    * - R10
      - Output-leg mismatch at 0.29 V of headroom moved with temperature after trim, so the worst of 50 samples reached 3.6 K.
      - serious

@@ -26,7 +26,7 @@ The pins, the transfer line, the timing and the trim are given in the datasheet 
 
 ## Results
 
-The table is signoff's spec/table.md from the second .ci/run of 2026-12-24, at the commit that keeps only the measured vectors and runs the convert deck with KLU, on a clean clone with an empty HOME (`signoff run signoff/khutor_thermo.toml`). That clone had no ../shared beside it, so its lock check did not apply; the lock was compared on its own in a clone beside ../shared (`signoff run signoff/khutor_thermo.toml --only lock`: PASS, 2 of 2). Every figure comes from the schematic: no block is drawn or extracted yet, and no figure comes from the model, which is not built. The verdict of that run is SIGNOFF OPEN: the two conversion rows are not measured because ngspice stops at a clock edge at typical -40 C and slow_cold 27 C, and every open row stands in signoff/pending with its reason.
+The table is signoff's spec/table.md from the third .ci/run of 2026-12-24, at the commit that reads files through bench::read_file, on a clean clone with ../shared beside it and an empty HOME (`signoff run signoff/khutor_thermo.toml`, lock PASS 2 of 2). Every figure comes from the schematic: no block is drawn or extracted yet, and no figure comes from the model, which is not built. The verdict of that run is SIGNOFF OPEN: the two conversion rows are not measured because ngspice stops at a clock edge at typical -40 C and slow_cold 27 C, and every open row stands in signoff/pending with its reason.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -83,9 +83,9 @@ Every test (pytest, tcltest and `signoff run` on each configuration in signoff/)
 
 | Run | Time | Source |
 |---|---|---|
-| one whole-macro conversion, gate netlist of the logic on kit cells, KLU, 10 ns step, from the 150 us power-up | 440 to 840 s wall, a core each | the nine runs of the convert bench in the CI run below, from the times of their run folders; the two short ones stopped at a clock edge |
-| one conversion with the logic in d_cosim (Icarus), from the power-up | 198 s CPU alone; 191 to 375 s wall, median 261 s, beside other runs | a scratch `ngspice -b` of the trim reading deck at typical and 27 C, timed with /usr/bin/time; the 90 conversions of trimmed and supply in the CI run below |
-| power: one conversion and idle clocks, gate netlist, Sparse, 5 ns step | 1695 s wall | the CI run below |
-| the whole CI run (.ci/run, 8 cores) | 30,099 s user, 1 h 11 min wall (4277 s) | second .ci/run of 2026-12-24 on a clean clone, timed with /usr/bin/time |
+| one whole-macro conversion, gate netlist of the logic on kit cells, KLU, 10 ns step, from the 150 us power-up | 427 to 826 s wall, a core each | the nine runs of the convert bench in the CI run below, from the times of their run folders; the two short ones stopped at a clock edge |
+| one conversion with the logic in d_cosim (Icarus), from the power-up | 198 s CPU alone; 180 to 309 s wall, median 236 s, beside other runs | a scratch `ngspice -b` of the trim reading deck at typical and 27 C, timed with /usr/bin/time; the 90 conversions of trimmed and supply in the CI run below |
+| power: one conversion and idle clocks, gate netlist, Sparse, 5 ns step | 1564 s wall | the CI run below |
+| the whole CI run (.ci/run, 8 cores) | 28,218 s user, 1 h 7 min wall (4012 s) | third .ci/run of 2026-12-24 on a clean clone with ../shared beside it, timed with /usr/bin/time |
 
-The earlier .ci/run of the same day took 58,175 s of CPU and 2 h 3 min; the note on the CI run time says what changed. On a machine with 2 cores the same run would take about 4 h, beyond the 2 h that CI allows.
+The first .ci/run of the same day took 58,175 s of CPU and 2 h 3 min, and the second, without the bench::read_file tidying, 30,099 s and 1 h 11 min with the same table; the note on the CI run time says what changed. On a machine with 2 cores the same run would take about 4 h, beyond the 2 h that CI allows.

@@ -23,7 +23,7 @@ The macro has no reset pin. Its outputs are unknown from power-up until the firs
     code = floor(2 LSB/K x T_K)
     T_C  = (code + 0.5) / 2 - 273.15
 
-The LSB is 0.5 K, or 0.879 mV of V_PTAT against a 0.9 V reference. From -40 to 125 C the code runs from 466 to 796 and V_PTAT from 0.410 to 0.700 V.
+The LSB is 0.5 K, or 0.879 mV of V_PTAT against a 0.9 V reference. On this line, not from a run, the code runs from 466 to 796 and V_PTAT from 0.410 to 0.700 V from -40 to 125 C.
 
 ## Timing
 

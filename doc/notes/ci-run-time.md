@@ -40,4 +40,4 @@ The power deck keeps Sparse and the 5 ns step: it is one run and met, and any ch
 
 ## Result
 
-The second .ci/run of 2026-12-24, on a clean clone with the changes of both rounds, took 4277 s on 8 cores (30,099 s of CPU) and ended SIGNOFF OPEN with the same table as the first. The power run, started late by signoff's order, was the last to finish (1695 s). On 2 cores the run would still take about 4 h; a further cut needs the clock-edge stop of the gate-level and d_cosim decks found, so that the longer steps of the scratch runs can be used.
+The second .ci/run of 2026-12-24, on a clean clone with the changes of both rounds, took 4277 s on 8 cores (30,099 s of CPU) and ended SIGNOFF OPEN with the same table as the first. The power run, started late by signoff's order, was the last to finish (1695 s). The third .ci/run, one commit later and with ../shared beside the clone, took 4012 s (28,218 s of CPU) with the same table. On 2 cores the run would still take about 4 h; a further cut needs the clock-edge stop of the gate-level and d_cosim decks found, so that the longer steps of the scratch runs can be used.
