@@ -3,7 +3,7 @@ opamp_loop: phase margin of the ptat core loop through the Miller op-amp
 .include ../spice/ptat_frontend.spice
 
 vsup vdd_src 0 {vdd}
-rsup vdd_src vdd 1
+rsup vdd_src vdd 1m
 
 * trim at mid-range through the pin resistance
 rt4 vdd trim4 10k

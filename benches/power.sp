@@ -14,14 +14,13 @@ Rtrim0 0 trim0 10k
 Xdut vdd 0 vref clk start trim4 trim3 trim2 trim1 trim0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done khutor_thermo
 
-* the gate netlist behind the 1 ohm supply stops at the first clock edge with the default
-* charge tolerance, so it is tightened here
-.option chgtol=1e-16
-
 .control
+set num_threads=1
+* the gate netlist stops at a clock edge with the default charge tolerance, even behind 1 mohm
+option chgtol=1e-16
 * only what the measures read is kept: with every vector a gate-level run grew past 1.1 GB
 save v(vdd_src) v(vref_src) i(vsup) i(vref)
-tran 5n 170u uic
+tran 5n 170u 0 1u uic
 
 * power drawn from the supply and reference sources
 let supply_w = -v(vdd_src) * i(vsup) - v(vref_src) * i(vref)

@@ -3,7 +3,7 @@ startup: ptat front end settling after a 100 us supply ramp
 .include ../spice/ptat_frontend.spice
 
 vsup vdd_src 0 pwl(0 0 100u {vdd})
-rsup vdd_src vdd 1
+rsup vdd_src vdd 1m
 
 * trim at mid-range (16); the pins follow the ramp through their resistance
 rt4 vdd trim4 10k

@@ -7,7 +7,7 @@ trim_sweep: V_PTAT over every trim code
 
 * the supply ramps as in the product; a supply step is not a start-up this block is made for
 vsup vdd_src 0 pwl(0 0 100u {vdd})
-rsup vdd_src vdd 1
+rsup vdd_src vdd 1m
 
 * trim pins count up one code a window, from code 0 after the start-up
 vt0 level0 0 pulse(0 {vdd} {settle + window} 10n 10n {window - 10n} {2*window})

@@ -4,8 +4,9 @@
 * The macro powers up from zero with the specification's 100 us ramp, and the clock starts at
 * 150 us, after the start-up time allowed by the specification. A whole-macro operating point
 * does not converge (see the note on it), so the decks run from zero with uic.
+* The supply grid is near ideal: kit cells behind 10 mohm or more stop ngspice at clock edges.
 Vsup vdd_src 0 PWL(0 0 100u {vdd})
-Rsup vdd_src vdd 1
+Rsup vdd_src vdd 1m
 Vref vref_src 0 PWL(0 0 100u 0.9)
 Rref vref_src vref 100
 
