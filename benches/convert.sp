@@ -1,7 +1,7 @@
-* convert: one conversion of the whole macro on transistors
+* convert: one conversion of the whole macro, logic from its RTL in d_cosim
 
 .include ../spice/khutor_thermo.spice
-.include ../build/logic/sar_logic.spice
+.include ../spice/sar_logic_cosim.spice
 .include lib/stimulus.inc
 
 * trim at mid-range
@@ -14,19 +14,19 @@ Rtrim0 0 trim0 10k
 Xdut vdd 0 vref clk start trim4 trim3 trim2 trim1 trim0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done khutor_thermo
 
-* the gate netlist behind the 1 ohm supply stops at the first clock edge with the default
-* charge tolerance, so it is tightened here; KLU with a 10 ns step (see the note on the CI run time)
-.option chgtol=1e-16 klu
+.option xtrtol=7
 
 .control
-* only what the measures read is kept: with every vector a gate-level run grew past 1.1 GB
+set num_threads=1
 save v(xdut.vptat) v(vref) v(vdd) v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 10n 165u uic
+* The step is bounded at 1 us. The clock edges and the decisions set it while the macro
+* converts, and the codes agreed with a 20 ns bound at every corner and temperature.
+tran 20n 165u 0 1u uic
 
-* input sampled between E1 and E2 (153 and 154 us)
-meas tran vptat_v avg v(xdut.vptat) from=153u to=154u
-meas tran vref_v avg v(vref) from=153u to=154u
-meas tran vdd_v avg v(vdd) from=153u to=154u
+* input read in the clock before the start edge at E0 = 152 us, while the sampler tracks it
+meas tran vptat_v avg v(xdut.vptat) from=151u to=152u
+meas tran vref_v avg v(vref) from=151u to=152u
+meas tran vdd_v avg v(vdd) from=151u to=152u
 meas tran done_us when v(done)=0.6 rise=1
 
 * result held after E12 = 164 us

@@ -1,14 +1,26 @@
-# trimmed: reading after a one-point trim at 27 C and 1.2 V, at the row's temperature and supply
+# trimmed: one trim reading at 27 C and 1.2 V, then the trimmed reading at five
+# temperatures and three supplies
 source [file join [file dirname [info script]] lib bench.tcl]
 
-set temp [bench::setting TEMP]
-set vdd [bench::setting VDD]
-
-set reading [bench::trim_reading]
+set reading [bench::convert trim_reading 16 1.2 27]
 set word [bench::trim $reading 27]
-set code [bench::convert reading $word $vdd $temp]
-
 puts "trim_code = $reading"
 puts "trim_word = $word"
-puts "code = $code"
-puts "error_c = [format %.3f [expr {[bench::celsius $code] - $temp}]]"
+
+set points {}
+foreach temp {-40 0 40 85 125} {
+    foreach vdd {1.08 1.2 1.32} {
+        lappend points [list $temp $vdd]
+    }
+}
+set conversions [lmap point $points {
+    lassign $point temp vdd
+    list [string map {- m . p} "point_${temp}_$vdd"] $word $vdd $temp
+}]
+
+foreach point $points result [bench::convert_all $conversions 5] {
+    lassign $point temp vdd
+    set code [dict get $result code]
+    puts "$temp C, $vdd V: code $code"
+    puts "error_c = [format %.3f [expr {[bench::celsius $code] - $temp}]]"
+}

@@ -18,4 +18,23 @@ module sar_logic_cosim (
         .done   (pins_out[0])
     );
 
+    // The analog benches start the logic idle, with the sampler tracking, as it sits
+    // between conversions. From unknown flip-flops the first start edge would connect the
+    // array to V_PTAT only at E0, and its charge would still move V_PTAT at E2.
+    initial begin
+        force logic_core.state      = 4'd0;
+        force logic_core.start_last = 1'b0;
+        force logic_core.track      = 1'b1;
+        force logic_core.dac        = '0;
+        force logic_core.code       = '0;
+        force logic_core.done       = 1'b0;
+        #1;
+        release logic_core.state;
+        release logic_core.start_last;
+        release logic_core.track;
+        release logic_core.dac;
+        release logic_core.code;
+        release logic_core.done;
+    end
+
 endmodule

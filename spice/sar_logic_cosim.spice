@@ -1,5 +1,5 @@
 * sar_logic from its RTL, run by Icarus in d_cosim, with kit cells on every pin
-.subckt sar_logic_cosim vdd vss clk start cmp track cmp_clk dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done
+.subckt sar_logic vdd vss clk start cmp track cmp_clk dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done
 
 * input buffers
 xbuffer_clk clk_buffered clk vdd vss sg13g2_buf_1
@@ -18,7 +18,7 @@ acore [clk_digital start_digital cmp_digital]
 + code9_digital code8_digital code7_digital code6_digital code5_digital code4_digital
 + code3_digital code2_digital code1_digital code0_digital done_digital]
 + logic_rtl
-.model logic_rtl d_cosim simulation="ivlng" delay=100p
+.model logic_rtl d_cosim simulation="ivlng" delay=2n
 + sim_args=["$ROOT/build/logic/sar_logic_cosim.vvp"]
 
 * Outputs are unknown until the first start edge, because the logic has no
@@ -60,4 +60,4 @@ xdriver_code2 code2 code2_level vdd vss sg13g2_buf_1
 xdriver_code1 code1 code1_level vdd vss sg13g2_buf_1
 xdriver_code0 code0 code0_level vdd vss sg13g2_buf_1
 xdriver_done done done_level vdd vss sg13g2_buf_1
-.ends sar_logic_cosim
+.ends sar_logic

@@ -163,7 +163,7 @@ proc bench::trim_pins {word {supply vdd}} {
     return [join $lines \n]
 }
 
-# the d_cosim logic with the project's path in place of $ROOT, which only
+# the d_cosim view of the logic with the project's path in place of $ROOT, which only
 # signoff's own decks expand
 proc bench::cosim_logic {} {
     variable root
@@ -181,75 +181,37 @@ proc bench::cosim_logic {} {
 
 # one conversion of the macro with the RTL logic in d_cosim; returns the code
 proc bench::convert {name word {vdd ""} {temp ""}} {
-    return [lindex [bench::convert_all [list [list $name $word $vdd $temp]]] 0]
+    return [dict get [lindex [bench::convert_all [list [list $name $word $vdd $temp]]] 0] code]
 }
 
-# the trim reading: one conversion at 27 C and 1.2 V with the mid-range word. Its deck is the
-# same at every point of a corner and sample (the deck sets its own temperature and supply),
-# so the first point of a run to claim it converts it in its own folder, and the others of the
-# same corner and sample, in trimmed and supply alike, wait for that code and read it.
-proc bench::trim_reading {} {
-    set spec [file dirname [file dirname [bench::setting DIR]]]
-    set folder [file join $spec shared]
-    file mkdir $folder
-    # a mismatch sample has a seed of its own
-    set seed none
-    if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
-        set seed $::env(SIGNOFF_SEED)
-    }
-    set key [string map {. p - m} "trim_reading_[bench::setting CORNER]_seed$seed"]
-    set result [file join $folder $key.code]
-    if {![catch {open [file join $folder $key.claim] {WRONLY CREAT EXCL}} claim]} {
-        puts $claim [bench::setting DIR]
-        close $claim
-        set failed [catch {bench::convert trim_reading 16 1.2 27} code]
-        set out [open $result.part w]
-        puts $out [expr {$failed ? "failed: $code" : $code}]
-        close $out
-        file rename -force $result.part $result
-        if {$failed} {
-            error $code
-        }
-        return $code
-    }
-    puts "trim_reading: taken from the run in [string trim [bench::read_file [file join $folder $key.claim]]]"
-    # a conversion takes minutes; 3600 polls of 1 s bound the wait
-    for {set poll 0} {$poll < 3600} {incr poll} {
-        if {[file exists $result]} {
-            set code [string trim [bench::read_file $result]]
-            if {![string is integer -strict $code]} {
-                error "trim reading of [bench::setting CORNER]: $code"
-            }
-            return $code
-        }
-        after 1000
-    }
-    error "trim reading of [bench::setting CORNER]: no code after 3600 polls"
-}
-
-# several conversions at once, each {name word vdd temp}; returns their codes in order
-proc bench::convert_all {conversions} {
-    set jobs {}
-    foreach conversion $conversions {
-        lassign $conversion name word vdd temp
-        lappend jobs [bench::launch $name [bench::conversion_deck $name $word $vdd $temp]]
-    }
-    set codes {}
+# several conversions, each {name word vdd temp}, at most `side_by_side` at once;
+# returns a dict for each in order: code, and the top-plate residues of the first
+# and last trials
+proc bench::convert_all {conversions {side_by_side 4}} {
+    set results {}
     set failure ""
-    foreach job $jobs conversion $conversions {
+    for {set first 0} {$first < [llength $conversions]} {incr first $side_by_side} {
+        set group [lrange $conversions $first [expr {$first + $side_by_side - 1}]]
+        set jobs {}
+        foreach conversion $group {
+            lassign $conversion name word vdd temp
+            lappend jobs [bench::launch $name [bench::conversion_deck $name $word $vdd $temp]]
+        }
         # every job is waited for, so none is left running when one fails
-        if {[catch {bench::conversion_code [lindex $conversion 0] [bench::finish $job]} result]} {
-            if {$failure eq ""} {
-                set failure $result
+        foreach job $jobs conversion $group {
+            if {[catch {bench::conversion_result [lindex $conversion 0] [bench::finish $job]} result]} {
+                if {$failure eq ""} {
+                    set failure $result
+                }
+            } else {
+                lappend results $result
             }
-        } else {
-            lappend codes $result
+        }
+        if {$failure ne ""} {
+            error $failure
         }
     }
-    if {$failure ne ""} {
-        error $failure
-    }
-    return $codes
+    return $results
 }
 
 proc bench::conversion_deck {name word vdd temp} {
@@ -262,24 +224,29 @@ proc bench::conversion_deck {name word vdd temp} {
         append body ".param vdd=$vdd\n"
     }
     append body [bench::trim_pins $word] \n
-    append body "Xfrontend vdd 0 trim4 trim3 trim2 trim1 trim0 vptat ptat_frontend\n"
-    append body "Xadc vdd 0 vref vptat track cmp_clk dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 cmp sar_adc\n"
-    append body "Xlogic vdd 0 clk start cmp track cmp_clk dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0\n"
-    append body "+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done sar_logic_cosim\n"
-    append body "Xwires vdd 0 vptat track cmp_clk khutor_thermo_wires\n"
-    # without it some conversions stop with "timestep too small" at a clock edge (see the
-    # note on conversions and the shunt conductance)
-    append body ".option chgtol=1e-16\n"
+    append body "Xdut vdd 0 vref clk start trim4 trim3 trim2 trim1 trim0\n"
+    append body "+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done khutor_thermo\n"
+    append body ".option xtrtol=7\n"
     append body ".control\n"
+    append body "set num_threads=1\n"
     if {$temp ne ""} {
         append body "option temp=$temp\n"
     }
     # only what the measures read is kept
-    append body "save v(vptat) v(vdd) v(done)[join [lmap bit {9 8 7 6 5 4 3 2 1 0} {string cat " v(code$bit)"}] {}]\n"
-    append body "tran 20n 165u uic\n"
-    append body "meas tran vptat_v avg v(vptat) from=153u to=154u\n"
-    append body "meas tran vdd_v avg v(vdd) from=153u to=154u\n"
+    append body "save v(xdut.vptat) v(vdd) v(done) v(xdut.xadc.top_msb) v(xdut.xadc.top_ref)"
+    append body "[join [lmap bit {9 8 7 6 5 4 3 2 1 0} {string cat " v(code$bit)"}] {}]\n"
+    # 1 us steps while the front end powers up; the clock edges shorten them while it
+    # converts, and codes agree with a 20 ns maximum step
+    append body "tran 20n 165u 0 1u uic\n"
+    # input read in the clock before the start edge, while the sampler tracks it
+    append body "meas tran vptat_v avg v(xdut.vptat) from=151u to=152u\n"
+    append body "meas tran vdd_v avg v(vdd) from=151u to=152u\n"
     append body "meas tran done_us when v(done)=0.6 rise=1\n"
+    # top plates against the reference node just before the comparator fires on the
+    # first trial (E2.5) and the last (E11.5)
+    append body "let residue = v(xdut.xadc.top_msb) - v(xdut.xadc.top_ref)\n"
+    append body "meas tran residue_first find residue at=154.45u\n"
+    append body "meas tran residue_last find residue at=163.45u\n"
     foreach bit {9 8 7 6 5 4 3 2 1 0} {
         append body "meas tran bit$bit find v(code$bit) at=164.8u\n"
     }
@@ -287,8 +254,8 @@ proc bench::conversion_deck {name word vdd temp} {
     return [bench::deck "$name: conversion at trim $word" $body]
 }
 
-# the code of a conversion from its ngspice output
-proc bench::conversion_code {name output} {
+# the code and residues of a conversion from its ngspice output
+proc bench::conversion_result {name output} {
     set values [bench::values $output]
     set done [bench::value $values done_us]
     if {abs($done - 164e-6) > 100e-9} {
@@ -298,7 +265,29 @@ proc bench::conversion_code {name output} {
     foreach bit {9 8 7 6 5 4 3 2 1 0} {
         lappend levels [bench::value $values bit$bit]
     }
-    return [bench::code $levels [expr {[bench::value $values vdd_v] / 2}]]
+    set code [bench::code $levels [expr {[bench::value $values vdd_v] / 2}]]
+    return [dict create code $code \
+        residue_first [bench::value $values residue_first] \
+        residue_last [bench::value $values residue_last]]
+}
+
+# The input in LSB with its fraction, from the residues of the first trial (512) and the
+# last (the code with bit 0 set), which also give the top plate's volts per LSB.
+proc bench::fine_code {code residue_first residue_last} {
+    foreach number [list $code $residue_first $residue_last] {
+        if {![bench::is_number $number]} {
+            error "'$number' is not a number"
+        }
+    }
+    set last_trial [expr {int($code) | 1}]
+    if {abs(512 - $last_trial) < 16} {
+        error "code $code lies within 16 LSB of mid-scale, too close to scale its residue"
+    }
+    set volts_per_lsb [expr {double($residue_first - $residue_last) / (512 - $last_trial)}]
+    if {$volts_per_lsb <= 0} {
+        error "the residues $residue_first and $residue_last V do not rise with the trial code"
+    }
+    return [expr {$last_trial - $residue_last / $volts_per_lsb}]
 }
 
 # operating points of the front end alone at several temperatures, supplies and trim words,
@@ -313,13 +302,15 @@ proc bench::frontend_points {name points} {
         # a DC op of the front end alone converges only near -40 C, so each point powers up
         set body ".include \"$root/spice/ptat_frontend.spice\"\n"
         append body ".param vdd=$vdd\n"
-        append body "Vsup vdd_src 0 PWL(0 0 100u {vdd})\nRsup vdd_src vdd 1\n"
+        append body "Vsup vdd_src 0 PWL(0 0 100u {vdd})\nRsup vdd_src vdd 1m\n"
         append body [bench::trim_pins $word] \n
         append body "Xfrontend vdd 0 trim4 trim3 trim2 trim1 trim0 vptat ptat_frontend\n"
         append body ".control\n"
+        append body "set num_threads=1\n"
         append body "option temp=$temp\n"
         append body "save v(vptat)\n"
-        append body "tran 0.1u 160u uic\n"
+        # the front end alone has no clock, so its own truncation error sets the step
+        append body "tran 0.1u 160u 0 1u uic\n"
         append body "meas tran early avg v(vptat) from=140u to=145u\n"
         append body "meas tran vptat_$index avg v(vptat) from=155u to=160u\n"
         append body "let drift_v = abs(vptat_$index - early)\n"

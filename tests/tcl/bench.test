@@ -123,24 +123,52 @@ test launch-error "a deck that ngspice rejects fails" -setup {
     removeDirectory rejected
 } -returnCodes error -match glob -result {ngspice*}
 
-# a conversion's code from its output
+# a conversion's code and residues from its output
 
 set conversion_output "vptat_v = 0.527\nvdd_v = 1.2\ndone_us = 1.64005e-04\n"
+append conversion_output "residue_first = -6.7e-02\nresidue_last = 2.3e-04\n"
 foreach bit {9 8 7 6 5 4 3 2 1 0} level {1.2 0 0 1.2 0 1.2 1.2 0 0 0} {
     append conversion_output "bit$bit = $level\n"
 }
 
-test conversion-known "bits 1001011000 read 600" -body {
-    bench::conversion_code known $conversion_output
-} -result 600
+test conversion-known "bits 1001011000 read 600, with both residues" -body {
+    bench::conversion_result known $conversion_output
+} -result {code 600 residue_first -6.7e-02 residue_last 2.3e-04}
 
 test conversion-late "done a clock late fails" -body {
-    bench::conversion_code late [string map {1.64005e-04 1.65e-04} $conversion_output]
+    bench::conversion_result late [string map {1.64005e-04 1.65e-04} $conversion_output]
 } -returnCodes error -match glob -result {late: done rose at*}
 
 test conversion-missing "a missing bit fails" -body {
-    bench::conversion_code missing [string map {"bit0 = 0\n" ""} $conversion_output]
+    bench::conversion_result missing [string map {"bit0 = 0\n" ""} $conversion_output]
 } -returnCodes error -result {no value printed for bit0}
+
+test conversion-no-residue "a missing residue fails" -body {
+    bench::conversion_result missing [string map {"residue_last = 2.3e-04\n" ""} $conversion_output]
+} -returnCodes error -result {no value printed for residue_last}
+
+# the fine code from the residues
+
+# 0.75 mV per LSB at the top plate, input 600.3 LSB: the last trial is 601
+test fine-known "an input of 600.3 LSB" -body {
+    format %.4f [bench::fine_code 600 [expr {0.75e-3 * (512 - 600.3)}] [expr {0.75e-3 * (601 - 600.3)}]]
+} -result 600.3000
+
+test fine-below "an input below the last trial of 467, at another scale" -body {
+    format %.4f [bench::fine_code 466 [expr {0.4e-3 * (512 - 466.8)}] [expr {0.4e-3 * (467 - 466.8)}]]
+} -result 466.8000
+
+test fine-swapped "residues of the wrong sign fail" -body {
+    bench::fine_code 600 [expr {-0.75e-3 * (512 - 600.3)}] [expr {-0.75e-3 * (601 - 600.3)}]
+} -returnCodes error -match glob -result {the residues * do not rise with the trial code}
+
+test fine-mid-scale "a code near mid-scale fails" -body {
+    bench::fine_code 515 -2e-3 1e-3
+} -returnCodes error -match glob -result {code 515 lies within 16 LSB of mid-scale*}
+
+test fine-garbled "a garbled residue fails" -body {
+    bench::fine_code 600 -0.066 0.2e-3x
+} -returnCodes error -result {'0.2e-3x' is not a number}
 
 # the product's trim procedure, through its command line
 
@@ -159,38 +187,5 @@ test celsius-known "code 600 is 27.10 C" -body {
 test ideal-code "0.528 V is code 600" -body {
     bench::ideal_code 0.528
 } -result 600
-
-# the shared trim reading, read by a point that did not claim it
-
-proc shared_point {text} {
-    set spec [file join $::shared_base run[incr ::shared_runs] spec]
-    file mkdir [file join $spec trimmed point] [file join $spec shared]
-    set ::env(SIGNOFF_DIR) [file join $spec trimmed point]
-    set ::env(SIGNOFF_CORNER) typical
-    unset -nocomplain ::env(SIGNOFF_SEED)
-    set claim [open [file join $spec shared trim_reading_typical_seednone.claim] w]
-    puts $claim [file join $spec trimmed other]
-    close $claim
-    set out [open [file join $spec shared trim_reading_typical_seednone.code] w]
-    puts $out $text
-    close $out
-}
-set ::shared_runs 0
-set ::shared_base [makeDirectory shared_runs]
-
-test trim-reading-shared "a code converted by another point is read" -body {
-    shared_point 601
-    bench::trim_reading
-} -output "*taken from the run in*other*" -match glob -result 601
-
-test trim-reading-failed "a failed conversion of the claiming point fails the reader" -body {
-    shared_point "failed: ngspice: timestep too small"
-    bench::trim_reading
-} -output * -match glob -returnCodes error -result {trim reading of typical: failed: ngspice*}
-
-test trim-reading-garbled "a garbled shared code fails" -body {
-    shared_point 6o1
-    bench::trim_reading
-} -output * -match glob -returnCodes error -result {trim reading of typical: 6o1}
 
 cleanupTests
