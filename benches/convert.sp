@@ -14,7 +14,8 @@ Rtrim0 0 trim0 10k
 Xdut vdd 0 vref clk start trim4 trim3 trim2 trim1 trim0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done khutor_thermo
 
-.option xtrtol=7
+* KLU: Sparse stopped with "timestep too small" in one d_cosim conversion of the trimmed bench
+.option xtrtol=7 klu
 
 .control
 set num_threads=1

@@ -226,7 +226,8 @@ proc bench::conversion_deck {name word vdd temp} {
     append body [bench::trim_pins $word] \n
     append body "Xdut vdd 0 vref clk start trim4 trim3 trim2 trim1 trim0\n"
     append body "+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done khutor_thermo\n"
-    append body ".option xtrtol=7\n"
+    # Sparse stopped with "timestep too small" at slow_cold, 125 C and 1.32 V
+    append body ".option xtrtol=7 klu\n"
     append body ".control\n"
     append body "set num_threads=1\n"
     if {$temp ne ""} {
