@@ -14,11 +14,13 @@ Rtrim0 0 trim0 10k
 Xdut vdd 0 vref clk start trim4 trim3 trim2 trim1 trim0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done khutor_thermo
 
-* KLU: Sparse stopped with "timestep too small" in one d_cosim conversion of the trimmed bench
-.option xtrtol=7 klu
+.option xtrtol=7
 
 .control
 set num_threads=1
+* the default charge tolerance is 10 V on a 1 fF latch node, so 10 ns steps crossed the
+* comparator's decision where ngspice stopped (note on the d_cosim stop)
+option chgtol=1e-16
 save v(xdut.vptat) v(vref) v(vdd) v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 * The step is bounded at 1 us. The clock edges and the decisions set it while the macro
 * converts, and the codes agreed with a 20 ns bound at every corner and temperature.

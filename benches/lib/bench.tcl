@@ -226,10 +226,12 @@ proc bench::conversion_deck {name word vdd temp} {
     append body [bench::trim_pins $word] \n
     append body "Xdut vdd 0 vref clk start trim4 trim3 trim2 trim1 trim0\n"
     append body "+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done khutor_thermo\n"
-    # Sparse stopped with "timestep too small" at slow_cold, 125 C and 1.32 V
-    append body ".option xtrtol=7 klu\n"
+    append body ".option xtrtol=7\n"
     append body ".control\n"
     append body "set num_threads=1\n"
+    # the default charge tolerance is 10 V on a 1 fF latch node, so 10 ns steps crossed
+    # the comparator's decision where ngspice stopped (note on the d_cosim stop)
+    append body "option chgtol=1e-16\n"
     if {$temp ne ""} {
         append body "option temp=$temp\n"
     }
