@@ -19,7 +19,7 @@ Findings of the first review
      - The array (1.24 pF) settled through 250 kohm with the top plates opening at E1.5, so a conversion that started from the previous DAC state read 2.3 LSB low at typical and 5 LSB low at slow, with a sign that follows temperature.
      - serious
      - The sampler tracks while idle, the top plates open at E2 (a 2 us window), and the output leg carries 2I into R2 of 110 kohm (tau 0.19 us at slow).
-     - The conversion rows, and a SAR-level case that converts right after a conversion at the other end of the input range. Result: conversions of 0.700, 0.410 and 0.528 V chained from the opposite DAC state read 796, 466 and 600, within +0.06 to -0.25 LSB, and the bus is within 0.015 LSB of the input at E2 (SAR converter records, typical, schematic). The whole-macro conversion row is reported by the CI run named in the README.
+     - The conversion rows, and a SAR-level case that converts right after a conversion at the other end of the input range. Result: conversions of 0.700, 0.410 and 0.528 V chained from the opposite DAC state read 796, 466 and 600, within +0.06 to -0.25 LSB, and the bus is within 0.015 LSB of the input at E2 (SAR converter records, typical, schematic). In the CI run named in the README the whole macro, with the RTL logic in d_cosim, reads within -0.49 to +0.41 LSB at all nine points of the convert bench. The first conversion after power-up needs the logic idle and tracking before its start edge (design note "First conversion read V_PTAT while the array still pulled it"; the datasheet, section Timing).
    * - R2
      - npn13G2's ideality rises 150 ppm/K, so the trimmed reading was 5.9 K high at 125 C and 2.3 K low at -40 C at every corner.
      - serious
@@ -34,7 +34,7 @@ Findings of the first review
      - The 27 C reading is itself quantised and a trim step at code 0 is larger than at mid-range, so the residual reached 1.26 K at 125 C and the corner budget 2.2 K.
      - serious
      - 16 bipolar units, a trim of +/-5% in 0.32% steps, and both terms in the budget (1.03 K).
-     - pytest cases of the trim procedure at words 0, 16 and 31 with the reading at both edges of its LSB (tests/test_trim.py), and mismatch_trimmed. Result: the 36 cases of tests/test_trim.py pass under `make test` (pytest, run on the workstation). mismatch_trimmed is reported by the CI run named in the README.
+     - pytest cases of the trim procedure at words 0, 16 and 31 with the reading at both edges of its LSB (tests/test_trim.py), and mismatch_trimmed. Result: the cases of tests/test_trim.py pass under `make test` (pytest, 50 cases with those of the report reader, the logic and the bench library, in the CI run named in the README). mismatch_trimmed: over 50 fixed-seed samples at typical the trimmed error stays within -1.9 to +1.6 C (same run, schematic).
    * - R5
      - The floating top plate was compared with vref through 100 ohm, so kickback stayed on one side (up to 7.5 LSB for an offset-sized pair), and the comparator's random offset was in no budget.
      - serious
@@ -49,7 +49,7 @@ Findings of the first review
      - With the op-amp inputs swapped the core latches with V_PTAT near vdd, so the start-up figure was near zero and the phase-margin bench found no crossover.
      - serious
      - The startup bench counts settling only to within 5% of the transfer line, and the phase-margin bench checks the sign of the DC loop gain.
-     - The planted fault opamp_inputs_swapped, which must fail the startup row. Result: with the patch applied the front end latches and settle_us reads 150 us against a limit of 50 us, so the startup row fails as it must (`signoff sim` of the startup bench on the patched copy at typical, schematic).
+     - The planted fault opamp_inputs_swapped, which must fail the startup row. Result: with the patch applied the front end latches and settle_us reads 150 us against a limit of 50 us, so the startup row fails as it must (`signoff sim` of the startup bench on the patched copy at typical, schematic); in the CI run named in the README the fault entry passes, 1 of 1, at the three corners.
    * - R8
      - An uncompensated C_p fails the DNL row only above 10.5 fF, a route over the bus adds about 3 fF, and a script that sizes the bridge from extraction cancels its own fault.
      - serious
@@ -59,7 +59,7 @@ Findings of the first review
      - About 137 whole-macro conversions with transistor logic took 34 minutes or more on 8 cores before DRC, LVS, the flow and faults.
      - serious
      - Transistor-level logic in convert and power only, RTL logic in d_cosim with kit-cell drivers in the trim benches, and power from one conversion plus idle clocks.
-     - CPU time per conversion of both kinds and the whole CI time, recorded in the README. Result: a gate-level conversion from the power-up takes 427 to 826 s with KLU and a 10 ns step, one in d_cosim 198 s alone, and the whole CI run took 28,218 s of CPU and 1 h 7 min on 8 cores (third .ci/run of 2026-12-24; the first took 58,175 s and 2 h 3 min).
+     - CPU time per conversion of both kinds and the whole CI time, recorded in the README. Result: after finding F4 the convert bench also runs the logic in d_cosim, and only the power bench keeps the gate netlist. One d_cosim conversion from the power-up takes 79 s of CPU alone, the gate-level conversion with idle clocks of the power bench 225 s, and the whole CI run 8,733 s of CPU and 19 min 27 s on 8 cores (the CI run named in the README; on 2026-12-24 the last took 28,218 s and the first 58,175 s).
    * - R10
      - Output-leg mismatch at 0.29 V of headroom moved with temperature after trim, so the worst of 50 samples reached 3.6 K.
      - serious
@@ -74,12 +74,12 @@ Findings of the first review
      - Without a termination unit the input weighs 31 + 31/32 units, so the code is 0.87 LSB low at code 895.
      - minor
      - A termination unit samples and then holds at vss, and C_b = (32 C_u + C_p)/31.
-     - The conversion rows. Result: with the termination unit, SAR-level conversions of 0.700, 0.410 and 0.528 V read within +0.06 to -0.25 LSB (SAR converter records, typical, schematic). In the CI run named in the README the whole macro reads within -0.56 to +0.55 LSB at seven of the nine points of the convert bench; at typical -40 C and slow_cold 27 C ngspice stops at a clock edge and gives no figure (design note on that stop), so both conversion rows stay open.
+     - The conversion rows. Result: with the termination unit, SAR-level conversions of 0.700, 0.410 and 0.528 V read within +0.06 to -0.25 LSB (SAR converter records, typical, schematic). In the CI run named in the README the whole macro reads within -0.49 to +0.41 LSB at all nine points of the convert bench, and both conversion rows are met.
    * - R13
      - Each unit leaks about 80 pA to the substrate at 125 C, so the 8x node's extra units steal 0.3% of the branch current and read 0.5 K high.
      - minor
      - Dummy units on the 1x node with the same junction area.
-     - temperature_error at 125 C, fast corner. Result: over the three corners, five temperatures and three supplies the trimmed error stays within -1.4 to +0.6 C, the worst at slow_cold, 125 C and 1.08 V (CI run named in the README, schematic).
+     - temperature_error at 125 C, fast corner. Result: over the three corners, five temperatures and three supplies the trimmed error stays within -1.9 to +0.1 C, the worst at fast_hot, 125 C and 1.08 V (CI run named in the README, schematic). The error at 125 C falls with the supply, which is the output mirror's headroom (F5), not leakage.
    * - R14
      - n_F = 1.018 makes Delta V_BE rise 182 uV/K, which used up 2.9% of the downward trim.
      - minor
@@ -116,5 +116,76 @@ Findings of the second reading
    * - S2
      - The supply row compared whole codes, so with 0.5 C steps a shift of up to 1.9 LSB (0.95 C) could read as 0.5 C on one part and 1.0 C on another.
      - serious
-     - The supply bench also finds, at each supply, the die temperature near 27 C where the next code begins, by bisection in four steps over the 1.5 C on the side of 27 C that its whole code there points to (0.09 C resolution), and prints the larger of the whole-code and the fine shift.
-     - supply_sensitivity. Result: at typical and 27 C the trim reading gives word 16, the whole codes are 599, 600 and 600 at 1.08, 1.2 and 1.32 V, and code 601 begins at 27.52, 27.52 and 27.42 C, so the larger shift is -0.5 C, at the limit (`signoff sim` of the supply bench at typical, schematic). The other corners are reported by the CI run named in the README.
+     - The supply bench also reads, at each supply, the input with its fraction of an LSB from the top-plate residues before the first and the last decision (the difference scales the residue into LSB), and prints the larger of the whole-code and the fine shift. The fine reading leaves out the comparator's offset, which the whole codes carry. Until finding F4 it bisected the die temperature instead, in 12 conversions a corner.
+     - supply_sensitivity. Result: the fine readings at 1.08, 1.2 and 1.32 V are 600.03, 600.10 and 600.16 LSB at typical, 599.42, 599.45 and 599.45 at slow_cold and 598.83, 599.03 and 599.19 at fast_hot, fine shifts of at most 0.10 C. The whole codes change by one at fast_hot (598 at 1.08 V against 599), so the printed shift is -0.5 C, at the limit (CI run named in the README, schematic).
+
+Findings of the review of the first circuit
+-------------------------------------------
+
+The first whole circuit was reviewed from its CI runs and scratch runs, and the revised plan was read again. F1 to F6 come from the circuit, P1 to P5 from the revised plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - F1
+     - With vdd ramped in 5 us, V_PTAT swings between 0 and 0.9 V every 40 to 60 us for the whole run at typical 27 C and slow_cold -40 C; the loop overshoots into the state where neither branch conducts, and a start-up released by the op-amp's own bias lets go too early. The locked row's 100 us ramp hides it.
+     - serious
+     - A start-up that senses the core's own state, with rows for a step, ramps of 1 to 100 us and a supply dip in the project's configuration, each run lasting 150 us past its ramp (P4).
+     - Not built yet: the front end starts from the 100 us ramp only (signoff/pending, supply_step_startup; design note on the supply step).
+   * - F2
+     - Kit cells on a supply node behind any resistance stop ngspice at clock edges, so the gate-level macro gave no figure at typical -40 C and slow_cold 27 C.
+     - serious
+     - Every bench feeds vdd through 1 mohm.
+     - The conversion rows. Result: with the RTL logic behind 1 mohm, typical -40 C converts to 466 and slow_cold 27 C to 599, and all nine points read within -0.49 to +0.41 LSB (CI run named in the README, schematic). The d_cosim decks still need chgtol 1e-16 (design note "d_cosim conversions stopped at the comparator's decision"), and the power deck's gate netlist needs it too.
+   * - F3
+     - The trim reading passed between runs through a file beside the run folders, which a fault run or a stale folder could read.
+     - serious
+     - The file is gone. One run of the trimmed bench a corner converts its trim reading and then its 15 points; the supply bench converts its own trim reading.
+     - temperature_error. Result: each trimmed run prints its trim code and word and 15 errors, within -1.9 to +0.1 C over the corners (CI run named in the README, schematic).
+   * - F4
+     - The CI took 28,218 s of CPU, about 4 h on 2 cores, past CI's 2 h.
+     - serious
+     - The RTL logic in convert, xtrtol 7, a 1 us bound with codes checked against a 20 ns bound at three corners and three temperatures, one thread a run, no shared reading, the supply shift from the residues, `minutes` on the long benches.
+     - The whole CI run, timed with /usr/bin/time. Result: 8,733 s of CPU on 8 cores (CI run named in the README; CPU by bench in the README). The nine convert codes equal those of the 20 ns bound.
+   * - F5
+     - The output mirror reads 1.28 K low at 125 C and 1.08 V, most of the worst trimmed error.
+     - serious
+     - Resize the mirror for headroom and mismatch together (P1).
+     - Not applied yet (signoff/pending, output_mirror_ratio). In the CI run named in the README the trimmed reading at fast_hot and 125 C is -1.9 C at 1.08 V against -0.4 C at 1.32 V, and the stretch limit of 1 C is missed there and at slow_cold.
+   * - F6
+     - `make convert` took 7 to 14 minutes to print one code.
+     - minor
+     - Follows from F2 and F4.
+     - `make convert`. Result: code 600, 27.10 C, in 81 s on an idle machine (typical, 27 C, schematic).
+   * - P1
+     - At 100 um2 a device toward weak inversion, a threshold offset leaves about 0.8 K sigma at 125 C after the trim from the output leg.
+     - serious
+     - Mirror legs as repeated unit devices in common centroid, sized with F5, and mismatch_trimmed at 125 C at once.
+     - Not built yet, with F5.
+   * - P2
+     - 1 mohm alone was not shown to carry the conversions where the gate-level macro stopped.
+     - serious
+     - Show the RTL conversions at typical -40 C and slow_cold 27 C first.
+     - The convert bench. Result: 466 and 599, -0.04 and +0.07 LSB (CI run named in the README, schematic).
+   * - P3
+     - The CPU budget counted conversions at a time per conversion not measured on an idle core, and a trimmed run a corner could pass the default 30 minutes on a slow machine.
+     - serious
+     - Measure one conversion on an idle core, count every run with the fault reruns, and set `minutes` on the long benches.
+     - The README's CPU table. Result: 79 s a d_cosim conversion alone; trimmed and power have 60 minutes a run.
+   * - P4
+     - A start-up run that ends shortly after the ramp can end between two collapses.
+     - serious
+     - Start-up runs last at least 150 us past their ramp or dip.
+     - The startup bench runs 150 us past the end of its 100 us ramp. The rows for fast ramps and the dip come with F1.
+   * - P5
+     - A held start gives no edge after power-up or after a dip that drops the counter into idle, and a conversion across a dip ends with a code from a collapsed V_PTAT.
+     - serious
+     - In idle a high start begins a conversion, and a ready from the front end holds the sequence idle while the core is down.
+     - Not built yet: it comes with the new start-up (F1) and the logic bench.
+

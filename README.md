@@ -26,22 +26,22 @@ The pins, the transfer line, the timing and the trim are given in the datasheet 
 
 ## Results
 
-The table is signoff's spec/table.md from the third .ci/run of 2026-12-24, at the commit that reads files through bench::read_file, on a clean clone with ../shared beside it and an empty HOME (`signoff run signoff/khutor_thermo.toml`, lock PASS 2 of 2). Every figure comes from the schematic: no block is drawn or extracted yet, and no figure comes from the model, which is not built. The verdict of that run is SIGNOFF OPEN: the two conversion rows are not measured because ngspice stops at a clock edge at typical -40 C and slow_cold 27 C, and every open row stands in signoff/pending with its reason.
+The table is signoff's spec/table.md from the .ci/run of 2026-12-25 at the commit that sets chgtol 1e-16 in the d_cosim conversion decks, on a clean clone with ../shared beside it and an empty HOME (`signoff run signoff/khutor_thermo.toml`, lock PASS 2 of 2, faults PASS 1 of 1). Every figure comes from the schematic: no block is drawn or extracted yet, and no figure comes from the model, which is not built. The whole-macro conversions run the logic from its RTL in d_cosim with kit cells on every pin; the power row runs the logic's gate netlist on the kit's cells. The verdict of that run is SIGNOFF OPEN: every row with a bench is met, and the rows whose model, logic bench, flow or layout is not built stand in signoff/pending with their reasons. The stretch limit of the trimmed reading (1 C) is missed at slow_cold and fast_hot at 125 C and 1.08 V, where the output mirror loses headroom (signoff/pending, output_mirror_ratio).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole macro on transistors: code + 0.5 against 1024 V_PTAT / V_REF, done 12 clocks after start | at least -2, at most 2 |  | LSB |  |  |  | not measured |
-| whole macro on transistors at every corner | at least -2, at most 2 |  | LSB |  |  |  | not measured |
-| reading after a one-point trim at 27 C and 1.2 V; transistors, with the extracted array | at least -2, at most 2 | -1.4 | C | slow_cold temp=125 vdd=1.08 | -1.4 | 0.6 | met on the schematic |
-| the same reading held to the stretch limit | at least -1, at most 1 | -1.4 | C | slow_cold temp=125 vdd=1.08 | -1.4 | 0.6 | missed on the schematic (stretch) |
+| whole macro in ngspice, every analog block on transistors and the logic acting: code + 0.5 against 1024 V_PTAT / V_REF, done 12 clocks after start | at least -2, at most 2 | 0.40653 | LSB | typical temp=27 | -0.21092 | 0.40653 | met on the schematic |
+| the same conversion at every corner | at least -2, at most 2 | -0.49372 | LSB | fast_hot temp=-40 | -0.49372 | 0.40653 | met on the schematic |
+| reading after a one-point trim at 27 C and 1.2 V; transistors, with the extracted array | at least -2, at most 2 | -1.9 | C | fast_hot | -1.9 | 0.1 | met on the schematic |
+| the same reading held to the stretch limit | at least -1, at most 1 | -1.9 | C | fast_hot | -1.9 | 0.1 | missed on the schematic (stretch) |
 | core operating points at -40, 27 and 125 C with fixed-seed mismatch, trimmed at 27 C; every sample | at least -3.5, at most 3.5 | -1.9 | C | typical sample 18 | -1.9 | 1.6 | met on the schematic |
 | untrimmed reading error at 27 C, reported as mean -/+ 3 sigma | no limit | -12.179 | C | typical, 3sigma of 50 samples | -12.179 | 13.679 | measured on the schematic (stretch) |
-| reading shift over 1.08 to 1.32 V at 27 C; transistors | at least -0.5, at most 0.5 | -0.5 | C | typical temp=27 | -0.5 | 0.5 | met on the schematic |
+| reading shift over 1.08 to 1.32 V at 27 C; transistors | at least -0.5, at most 0.5 | -0.5 | C | fast_hot temp=27 | -0.5 | -0.019 | met on the schematic |
 | trimmed V_PTAT at 125 C, so the output mirror keeps its headroom at 1.08 V | at most 0.85 | 0.69806 | V | typical temp=125 vdd=1.08 | 0.69709 | 0.69806 | met on the schematic |
-| smallest rise of V_PTAT from one trim code to the next, over all 31 steps | at least 0 | 0.2716 | % | slow_cold temp=125 | 0.2716 | 0.30216 | met on the schematic |
-| core loop through the Miller op-amp; schematic | at least 55 | 65.221 | deg | fast_hot temp=-40 | 65.221 | 70.895 | met on the schematic |
-| from the end of a 100 us supply ramp until V_PTAT stays within 0.5 LSB of its final value, which lies within 5% of the transfer line | at most 50 | 22.34 | us | slow_cold temp=125 | 0.62 | 22.34 | met on the schematic |
-| all supply and reference pins at 10 kS/s, clock running; transistors | at most 25 | 15.995 | uW | typical | 15.995 | 15.995 | met on the schematic |
+| smallest rise of V_PTAT from one trim code to the next, over all 31 steps | at least 0 | 0.27161 | % | slow_cold temp=125 | 0.27161 | 0.30216 | met on the schematic |
+| core loop through the Miller op-amp; schematic | at least 55 | 65.223 | deg | fast_hot temp=-40 | 65.223 | 70.897 | met on the schematic |
+| from the end of a 100 us supply ramp until V_PTAT stays within 0.5 LSB of its final value, which lies within 5% of the transfer line | at most 50 | 22.351 | us | slow_cold temp=125 | 0.62 | 22.351 | met on the schematic |
+| all supply and reference pins at 10 kS/s, clock running; transistors | at most 25 | 15.862 | uW | typical | 15.862 | 15.862 | met on the schematic |
 | model with the extracted array capacitances | at most 0.5 |  | LSB |  |  |  | not measured |
 | model against transistors, trimmed readings at -40, 0, 40, 85 and 125 C | at most 0.5 |  | C |  |  |  | not measured |
 | bounding box of the drawn bridge-capacitor array, reported | no limit |  | um2 |  |  |  | not measured (stretch) |
@@ -81,11 +81,22 @@ Every test (pytest, tcltest and `signoff run` on each configuration in signoff/)
 
 ## CPU time
 
-| Run | Time | Source |
+| Run | CPU | Source |
 |---|---|---|
-| one whole-macro conversion, gate netlist of the logic on kit cells, KLU, 10 ns step, from the 150 us power-up | 427 to 826 s wall, a core each | the nine runs of the convert bench in the CI run below, from the times of their run folders; the two short ones stopped at a clock edge |
-| one conversion with the logic in d_cosim (Icarus), from the power-up | 198 s CPU alone; 180 to 309 s wall, median 236 s, beside other runs | a scratch `ngspice -b` of the trim reading deck at typical and 27 C, timed with /usr/bin/time; the 90 conversions of trimmed and supply in the CI run below |
-| power: one conversion and idle clocks, gate netlist, Sparse, 5 ns step | 1564 s wall | the CI run below |
-| the whole CI run (.ci/run, 8 cores) | 28,218 s user, 1 h 7 min wall (4012 s) | third .ci/run of 2026-12-24 on a clean clone with ../shared beside it, timed with /usr/bin/time |
+| one whole-macro conversion with the logic in d_cosim (Icarus), from the 150 us power-up, chgtol 1e-16, 1 us bound | 79 s, 81 s wall | `make convert` at typical and 27 C on an idle machine, timed with /usr/bin/time |
+| one whole-macro conversion and 6 us of idle clocks with the gate netlist of the logic on kit cells, from the power-up (the power bench) | 225 s | `signoff sim ... power --corner typical` on an idle machine, timed with /usr/bin/time |
+| the whole CI run (.ci/run, 8 cores) | 8,733 s (8,621 s user, 112 s system), 19 min 27 s wall | the .ci/run named above, timed with /usr/bin/time |
 
-The first .ci/run of the same day took 58,175 s of CPU and 2 h 3 min, and the second, without the bench::read_file tidying, 30,099 s and 1 h 11 min with the same table; the note on the CI run time says what changed. On a machine with 2 cores the same run would take about 4 h, beyond the 2 h that CI allows.
+The 8,733 s by bench, as shares in proportion to the wall time of each bench's ngspice runs in that CI run (the machine was loaded to about 17 runs on 8 cores, so a conversion took about 120 s of CPU there against 79 s alone):
+
+| Bench | Runs | ngspice decks | CPU, estimated |
+|---|---|---|---|
+| trimmed | 3 | 48 conversions | 5,760 s |
+| supply | 3 | 12 conversions | 1,710 s |
+| convert | 9 | 9 conversions | 440 s |
+| power | 1 | 1 gate-level conversion | 260 s |
+| core_mismatch | 50 | 200 front-end power-ups | 170 s |
+| opamp_loop, trim_sweep, startup, headroom | 24 | 27 | 360 s |
+| the startup bench with the op-amp fault, at the three corners | 9 | 9 | 50 s |
+
+A 2-core machine would take about 73 minutes for the same CPU, inside the 2 h that CI allows; the trimmed and power benches have 60 minutes a run for such a machine. The earlier runs and what changed are in the note on the CI run time.

@@ -41,3 +41,23 @@ The power deck keeps Sparse and the 5 ns step: it is one run and met, and any ch
 ## Result
 
 The second .ci/run of 2026-12-24, on a clean clone with the changes of both rounds, took 4277 s on 8 cores (30,099 s of CPU) and ended SIGNOFF OPEN with the same table as the first. The power run, started late by signoff's order, was the last to finish (1695 s). The third .ci/run, one commit later and with ../shared beside the clone, took 4012 s (28,218 s of CPU) with the same table. On 2 cores the run would still take about 4 h; a further cut needs the clock-edge stop of the gate-level and d_cosim decks found, so that the longer steps of the scratch runs can be used.
+
+## Third round
+
+On a 2-core machine, which CI may be, 28,218 s of CPU runs about 4 h, past CI's 2 h, so the whole CI has to fit in 10,000 s of CPU. These changes were made together (finding F4 of the design review):
+
+| Change | Effect |
+|---|---|
+| supply behind 1 mohm in every bench | the RTL conversions run without KLU and without a 20 ns bound; the gate-level conversions leave the convert bench |
+| convert runs the logic from its RTL in d_cosim; only power keeps the gate netlist | one conversion in 79 s of CPU alone, against 427 to 826 s wall for the gate-level conversions it replaces |
+| `.option xtrtol=7` in the d_cosim decks | ngspice otherwise cuts trtol to 1 for XSPICE devices |
+| maximum step 1 us in every whole-macro deck; the clock edges and the truncation error set the step while the macro converts | the power-up costs about 10 s in place of 88 s at 20 ns; the nine convert codes equal those of a 20 ns bound at the three corners and -40, 27 and 125 C (scratch runs before chgtol, and the CI run named in the README with it) |
+| `set num_threads=1` in every deck | ngspice's default threads gave the same result for 50% more CPU |
+| one run of trimmed a corner converts its own trim reading and its 15 points, five side by side; supply converts its own trim reading | nothing passes between runs, and bench::trim_reading of the first round is gone (finding F3); 16 and 4 conversions a corner, 60 in all, in place of the 93 conversions of the two benches before |
+| supply takes the fine shift from the top-plate residues of the first and last trials (bench::fine_code) in place of 12 bisection conversions a corner | 0.1 C is about 0.2 LSB, and the residue resolves far below that; it leaves out the comparator's offset, which the whole codes carry, so the bench prints the worst of both |
+| front-end operating points (core_mismatch, headroom) with a 1 us bound | 3.3 s in place of 10.7 s a power-up, V_PTAT the same within 0.1 uV |
+| power with chgtol 1e-16 and a 1 us bound | 225 s of CPU alone, against 1,564 s of wall time in the last CI; 15.862 uW against 16.002 uW with 5 ns breakpoints and 15.995 uW in the last CI |
+
+Two stops came up on the way, each in one of the 69 conversions of a CI run, and are in the note "d_cosim conversions stopped at the comparator's decision": the d_cosim decks need chgtol 1e-16 again, which costs about 2.5 times the CPU of a conversion without it.
+
+The .ci/run of 2026-12-25 named in the README took 8,733 s of CPU and 19 min 27 s on 8 cores, and ended SIGNOFF OPEN with every row that has a bench met.

@@ -18,4 +18,6 @@ First fix, not kept: KLU. The trimmed bench at slow_cold ran through with it, bu
 
 Cause, as far as the runs show: the stops come 115 to 125 ns after the comparator's clock, which is when a decision on a residue of a fraction of an LSB regenerates (the comparator records give 99 ns at 0.1 LSB). ngspice's charge tolerance, 1e-14 C by default, is 10 V on a 1 fF latch node, so the truncation error of those nodes does not limit the step, and 10 ns steps cross a regeneration that takes tens of picoseconds. The solver named a core transistor, not the comparator, as in every stop seen so far; that the latch is where it fails is inferred from the timing and not shown.
 
-Fix: chgtol 1e-16 (0.1 V on 1 fF) in every d_cosim conversion deck, with Sparse and the 1 us bound. With it the trimmed bench at slow_cold and the convert bench at slow_cold ran through (`signoff sim ... --corner slow_cold` on a copy of the project). The convert codes, 466, 599 and 793, equal those of a 20 ns maximum step. The trimmed codes equal those of a 20 ns maximum step with the default charge tolerance at 14 of 15 points; at 125 C and 1.32 V chgtol reads 794 and the 20 ns run 795, where the residue puts the input at 794.76, so the run with the tighter tolerance gives the right code. The cost is about 2.5 times the CPU of a conversion with the default tolerance (75 s against 30 s alone, 1636 s for the 16 conversions of the trimmed bench at slow_cold, five side by side).
+The d_cosim decks had carried chgtol 1e-16 before, against the same kind of stop (note on the conversions stopped by the shunt conductance). It was dropped when the supply moved to 1 mohm, since finding F2 of the design review keeps such work-rounds only where they are still needed; this run shows that they are.
+
+Fix: chgtol 1e-16 again (0.1 V on 1 fF) in every d_cosim conversion deck, with Sparse and the 1 us bound. With it the trimmed bench at slow_cold and the convert bench at slow_cold ran through (`signoff sim ... --corner slow_cold` on a copy of the project). The convert codes, 466, 599 and 793, equal those of a 20 ns maximum step. The trimmed codes equal those of a 20 ns maximum step with the default charge tolerance at 14 of 15 points; at 125 C and 1.32 V chgtol reads 794 and the 20 ns run 795, where the residue puts the input at 794.76, so the run with the tighter tolerance gives the right code. The cost is about 2.5 times the CPU of a conversion with the default tolerance (75 s against 30 s alone, 1636 s for the 16 conversions of the trimmed bench at slow_cold, five side by side).
