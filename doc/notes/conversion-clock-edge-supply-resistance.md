@@ -41,6 +41,6 @@ The architecture's source impedance of 1 ohm stays in the bench, so the two poin
 
 ## Later: the supply behind 1 mohm
 
-Every bench now feeds vdd through 1 mohm, which stands for a near-ideal supply grid: the stop above, and the same stop of the gate netlist alone behind 10 mohm to 10 ohm (tool notes), leave no resistance at which kit cells run reliably. The convert bench now runs the logic from its RTL in d_cosim, with kit cells on every pin, and needs neither chgtol nor KLU. In that form typical -40 C and slow_cold 27 C, the two points that stopped, convert to 466 and 599 (see the convert bench in the CI run named in the README), and all nine points read within -0.49 to +0.41 LSB.
+Every bench now feeds vdd through 1 mohm, which stands for a near-ideal supply grid: the stop above, and the same stop of the gate netlist alone behind 10 mohm to 10 ohm (tool notes), leave no resistance at which kit cells run reliably. The convert bench now runs the logic from its RTL in d_cosim, with kit cells on every pin, with Sparse and chgtol 1e-16 (without chgtol a conversion stopped at the comparator's decision; note "d_cosim conversions stopped at the comparator's decision"). In that form typical -40 C and slow_cold 27 C, the two points that stopped, convert to 466 and 599 (see the convert bench in the CI run named in the README), and all nine points read within -0.49 to +0.41 LSB.
 
 The power bench keeps the gate netlist, since its row is the power of the logic on transistors. Behind 1 mohm it still stops with "timestep too small" between 153 and 154.5 us without chgtol 1e-16 (maximum step 1 us or 5 ns, Sparse or KLU, with or without breakpoints every 5 ns; scratch runs at typical, schematic), and runs to the end with it: 15.862 uW in 453 s of CPU. chgtol 1e-16 stays in that deck alone, set inside its control block with the reason beside it.

@@ -7,3 +7,5 @@ Two settings carried the logic alone through its clock edges in scratch runs: ch
 Since the decks power up from zero, the whole-macro conversion also needs a maximum step of 5 ns (tran 5n). At typical and 27 C on the schematic, a scratch run with a 20 ns step stopped with "timestep too small" at 163 us, in the last bits of the conversion, while the same deck with 5 ns ran to the end at 27 and 125 C in about 1500 s of CPU each (code 600 at 27 C, 795 at 125 C).
 
 The convert deck later moved to KLU with a 10 ns step, which ran the same seven of its nine points in half the CPU time (see the note on the CI run time); the power deck keeps Sparse and 5 ns. The cause is still not found. The options are a work-round in the two decks that carry the gate netlist; the trim benches run the RTL in d_cosim and do not need them.
+
+Later, with the supply behind 1 mohm, the convert bench runs the logic from its RTL, and the power deck, the one deck left with the gate netlist, keeps chgtol 1e-16 with a 1 us bound in place of 5 ns. The d_cosim decks need chgtol 1e-16 too (note "d_cosim conversions stopped at the comparator's decision").
