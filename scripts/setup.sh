@@ -23,4 +23,8 @@ if ! python3 -c 'import pytest' 2>/dev/null; then
         DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-pytest >/dev/null
     }
 fi
+if ! python3 -c 'import klayout.db' 2>/dev/null; then
+    python3 -m pip install -q klayout
+fi
+python3 -c 'import klayout.db' || { echo "setup: the klayout Python module could not be installed" >&2; exit 1; }
 python3 -c 'import pytest' || { echo "setup: pytest could not be installed" >&2; exit 1; }
