@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists logic convert test pytest signoff clean
+.PHONY: all setup netlists logic convert test pytest signoff crossings clean
 
 all: netlists logic
 
@@ -58,6 +58,11 @@ pytest:
 signoff:
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || status=1; done; exit $$status
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: setup all
+	@mkdir -p build
+	signoff run benches/records/crossings.toml -v | tee build/crossings.log
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@
 
 * one supply as in the macro, with the converter's share read through Vsup
 Vmain vdd_src 0 {vdd}
-Rmain vdd_src vdd_logic 1
+Rmain vdd_src vdd_logic 1m
 Vsup vdd_logic vdd 0
 Vref vref_src 0 0.9
 Rref vref_src vref 100
@@ -89,6 +89,8 @@ while n < 3
   echo "code_$&n = $&code"
   echo "code_error_lsb_$&n = $&code_error"
   echo "settle_lsb_$&n = $&settle_lsb"
+  echo "code_error_lsb = $&code_error"
+  echo "settle_lsb = $&settle_lsb"
   let n = n + 1
 end
 

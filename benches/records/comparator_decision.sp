@@ -2,7 +2,7 @@
 
 * supply, reference and control
 Vsup vdd_src 0 {vdd}
-Rsup vdd_src vdd 1
+Rsup vdd_src vdd 1m
 Vref vref_src 0 0.9
 Rref vref_src vref 100
 Vtrack track_src 0 PWL(0 {vdd} 2u {vdd} 2.002u 0)

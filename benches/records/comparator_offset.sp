@@ -2,7 +2,7 @@ comparator_offset: input offset of sar_comparator from a slow ramp at the reset 
 
 * supply and clock
 Vsup vdd_src 0 {vdd}
-Rsup vdd_src vdd 1
+Rsup vdd_src vdd 1m
 Vclk clk_src 0 PULSE(0 {vdd} 0.5u 2n 2n 0.498u 1u)
 Rclk clk_src clk 50
 
