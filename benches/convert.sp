@@ -21,6 +21,8 @@ set num_threads=1
 * the default charge tolerance is 10 V on a 1 fF latch node, so 10 ns steps crossed the
 * comparator's decision where ngspice stopped (note on the d_cosim stop)
 option chgtol=1e-16
+* trapezoidal in place of the project's gear: a third less CPU, the same nine codes
+option method=trap
 save v(xdut.vptat) v(vref) v(vdd) v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 * The step is bounded at 1 us. The clock edges and the decisions set it while the macro
 * converts, and the codes agreed with a 20 ns bound at every corner and temperature.

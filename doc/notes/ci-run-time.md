@@ -61,3 +61,17 @@ On a 2-core machine, which CI may be, 28,218 s of CPU runs about 4 h, past CI's 
 Two stops came up on the way, each in one of the 69 conversions of a CI run, and are in the note "d_cosim conversions stopped at the comparator's decision": the d_cosim decks need chgtol 1e-16 again, which costs about 2.5 times the CPU of a conversion without it.
 
 The .ci/run of 2026-12-25 named in the README took 8,733 s of CPU and 19 min 27 s on 8 cores, and ended SIGNOFF OPEN with every row that has a bench met.
+
+## Fourth round
+
+The drawn array, the start-up rows and the crossings add to CI, so the conversions, about 95% of its CPU, were made cheaper. Scratch runs of the convert deck of `signoff sim signoff/khutor_thermo.toml convert` with `ngspice -b`, one thread each, three at a time, on the schematic of 05a7ff7:
+
+| Deck | Simulated | Accepted and rejected points | CPU |
+|---|---|---|---|
+| gear, chgtol 1e-16, 1 us bound | 0 to 150 us (power-up) | 408 and 115 | 13 s |
+| the same | 0 to 165 us | 7,604 and 2,968 | 123 s |
+| the same, chgtol 1e-15 | 0 to 165 us | 5,051 and 1,849 | 87 s |
+| the same, abstol 1e-10 | 0 to 165 us | 5,979 and 2,208 | 81 s |
+| trapezoidal, chgtol 1e-16, 1 us bound | 0 to 165 us | 5,530 and 2,002 | 85 s |
+
+Trapezoidal integration was then run at the three corners and at -40, 27 and 125 C beside the gear deck. The gear decks read the codes of the CI run of 2026-12-25 (466, 600 and 795 at typical, 466, 599 and 793 at slow_cold, 466, 601 and 797 at fast_hot), which equal those of a 20 ns bound, and the trapezoidal decks read the same nine codes in 70 to 94 s of CPU against 104 to 141 s. The conversion decks now set `option method=trap` beside chgtol 1e-16. The looser chgtol and abstol were not taken, because the first is the setting that stopped a conversion before and the second loosens the charge balance of the floating top plates. The power deck keeps gear.
