@@ -10,9 +10,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists logic convert test pytest signoff clean
+.PHONY: all setup netlists logic layout convert test pytest signoff clean
 
-all: netlists logic
+all: netlists logic layout
 
 setup:
 	bash scripts/setup.sh
@@ -42,6 +42,15 @@ build/logic/sar_logic_cosim.vvp: rtl/sar_logic_cosim.sv rtl/sar_logic.sv
 	iverilog -g2012 -s sar_logic_cosim -o $@ $^ \
 	  -l $(KIT_VERILOG)/sg13g2_stdcell.v -l $(KIT_VERILOG)/sg13g2_udp.v > $(@D)/iverilog.log 2>&1 \
 	  || { cat $(@D)/iverilog.log; rm -f $@; exit 1; }
+
+# array layout
+# KLayout runs the script with its own Python, which holds the klayout module, so the build
+# needs neither PYTHON_EXE nor a klayout package
+layout: build/gds/sar_cdac.gds
+
+build/gds/sar_cdac.gds: layout/sar_cdac.py
+	@mkdir -p $(@D)
+	klayout -b -r $< -rd output=$@ > $(@D)/sar_cdac.log 2>&1 || { cat $(@D)/sar_cdac.log; rm -f $@; exit 1; }
 
 # main job: one conversion at the typical corner
 convert: setup all
