@@ -1,17 +1,16 @@
-* sar_adc_wires: estimated wire loads of the SAR converter, dropped once the array is drawn
+* sar_adc_wires: estimated wire loads of the SAR converter outside the drawn array, whose own
+* straps, bridge plate and bottom-plate tracks come with its extracted netlist
 
 .subckt sar_adc_wires vss top_msb top_lsb top_ref bus rst_b smp smp_b en en_b clkc
 + b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt
 
-* top plates
-* TopMetal1 strap over 31 plates as on the LSB side (6 fF), 60 um of Metal3 to comparator and reset (4 fF)
-XCtop_msb top_msb vss cparasitic c=10f
-* bridge Metal5 plate, 4.9 um square with enclosure: 24 um2 at 7.1 aF/um2 and 19.6 um of edge at 27.5 aF/um
-XCbridge top_msb vss cparasitic c=0.7f
-* C_p: TopMetal1 strap, 70 um of it between plates at 84 aF/um (1.64 um wide, area and both edges), reset switch at the array edge
-XCtop_lsb top_lsb vss cparasitic c=6f
-* same strap and route as the MSB side, so the comparator inputs stay matched
-XCtop_ref top_ref vss cparasitic c=10f
+* top plates, from the array's pins
+* 60 um of Metal3 to the comparator and the reset switch
+XCtop_msb top_msb vss cparasitic c=4f
+* 10 um of Metal3 to the reset switch at the array's edge; the bridge does not allow for it (0.04 LSB)
+XCtop_lsb top_lsb vss cparasitic c=1f
+* the same route as the MSB side, so the comparator inputs stay matched
+XCtop_ref top_ref vss cparasitic c=4f
 
 * bottom-plate bus, 200 um of Metal2 along eleven drivers at 73 aF/um
 XCbus bus vss cparasitic c=15f
@@ -28,7 +27,7 @@ XCen_b en_b vss cparasitic c=11f
 * 50 um to the comparator
 XCclkc clkc vss cparasitic c=4f
 
-* driver to array, 40 um of Metal2 each
+* driver to the array's bus pin, 40 um of Metal2 each
 XCb9 b9 vss cparasitic c=3f
 XCb8 b8 vss cparasitic c=3f
 XCb7 b7 vss cparasitic c=3f
