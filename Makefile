@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists logic layout convert test pytest signoff crossings clean
+.PHONY: all setup netlists logic layout kit-rules convert test pytest signoff crossings clean
 
 all: netlists logic layout
 
@@ -51,6 +51,10 @@ layout: build/gds/sar_cdac.gds
 build/gds/sar_cdac.gds: layout/sar_cdac.py
 	@mkdir -p $(@D)
 	klayout -b -r $< -rd output=$@ > $(@D)/sar_cdac.log 2>&1 || { cat $(@D)/sar_cdac.log; rm -f $@; exit 1; }
+
+# own measurement of LU.b and the wide-line spacings; the kit's DRC deck stays the check
+kit-rules: build/gds/sar_cdac.gds
+	python3 layout/kit_rules.py $< --cell sar_cdac
 
 # main job: one conversion at the typical corner
 convert: setup all

@@ -71,6 +71,25 @@ The planted fault tests/faults/layout_dummy_plates.patch joins the top plate of 
 
 With the layout named in signoff/khutor_thermo.toml, `signoff sim signoff/khutor_thermo.toml convert --corner typical --at temp=27` simulates the extracted array with the other blocks on their schematics and the wire loads outside the array. It read code 600 for V_PTAT = 0.52743 V, an error of +0.41 LSB (row conversion_typical met), in 105.8 s of user CPU and 106 s of wall time. No other corner or temperature was run with the extracted array.
 
+## Two kit rules measured
+
+layout/kit_rules.py measures two of the kit's rules on the drawn GDS by its own geometry, apart from the kit's DRC deck, which stays the check: the largest distance from any N+ active area outside an n-well to a substrate tie (LU.b), and the smallest space beside each wide line over the parallel run that the rule names. The table below is its output for build/gds/sar_cdac.gds (`make kit-rules`). The array holds no active area, so LU.b has nothing to measure, and the only wide lines are the Metal4 buses and mesh and the Metal5 plates and strips.
+
+| Rule | Measured on sar_cdac | Areas or wide lines | Figure (um) | Rule (um) | Result |
+|---|---|---|---|---|---|
+| LU.b | N+ Activ outside NWell | 0 | none | at most 20 | met |
+| M1.e | Metal1 wider than 0.3 um, run above 1 um | 0 | none | at least 0.22 | met |
+| M1.f | Metal1 wider than 10 um, run above 10 um | 0 | none | at least 0.6 | met |
+| M2.e | Metal2 wider than 0.39 um, run above 1 um | 0 | none | at least 0.24 | met |
+| M2.f | Metal2 wider than 10 um, run above 10 um | 0 | none | at least 0.6 | met |
+| M3.e | Metal3 wider than 0.39 um, run above 1 um | 0 | none | at least 0.24 | met |
+| M3.f | Metal3 wider than 10 um, run above 10 um | 0 | none | at least 0.6 | met |
+| M4.e | Metal4 wider than 0.39 um, run above 1 um | 12 | 0.400 | at least 0.24 | met |
+| M4.f | Metal4 wider than 10 um, run above 10 um | 0 | none | at least 0.6 | met |
+| M5.e | Metal5 wider than 0.39 um, run above 1 um | 105 | 0.240 | at least 0.24 | met |
+| M5.f | Metal5 wider than 10 um, run above 10 um | 0 | none | at least 0.6 | met |
+| TM2.bR | TopMetal2 wider than 5 um, run above 50 um | 0 | none | at least 5 | met |
+
 ## Not run
 
-No mismatch was simulated (the draws of finding R15 of the design review come with the model). Wire resistance was not extracted (parasitics "c"). Density and antenna rules were not run, and the project's own measurement of LU.b and the wide-line spacing rules is not part of this record.
+No mismatch was simulated (the draws of finding R15 of the design review come with the model). Wire resistance was not extracted (parasitics "c"). Density and antenna rules were not run.
