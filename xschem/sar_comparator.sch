@@ -7,8 +7,9 @@ E {}
 T {strongarm latch} 0 -640 0 0 0.3 0.3 {}
 T {input pair 10u/4u, 40 um2 each, for offset: its threshold mismatch gives 0.87 mV sigma (1.23 mV at 20 um2)
 both gates float on equal capacitance, about 78 fF each at reset} 0 -100 0 0 0.2 0.2 {}
-T {tail 0.15u/40u, on while active is high (always, in sar_adc): about 0.5 uA, so the pair's channels
-are formed before the top plates float and the evaluation never kicks the floating inputs quickly} 0 -65 0 0 0.2 0.2 {}
+T {tail 0.15u/20u, on while active is high (always, in sar_adc): about 1 uA, so the pair's channels
+are formed before the top plates float and the evaluation never kicks the floating inputs quickly;
+at 40u its 0.5 uA left no decision within 450 ns at ff, 125 C and 1.08 V} 0 -65 0 0 0.2 0.2 {}
 T {cascodes at vdd hold the pair's drains still until the latch has decided
 4u wide, because their threshold mismatch reaches the input at 0.035 of its value at 1u and about 0.01 at 4u} 760 -200 0 0 0.2 0.2 {}
 T {latch nmos 2u/2u: the pair's gain before the latch is only about 7, so at 1u/0.26u their mismatch gave 1.8 mV sigma,
@@ -23,7 +24,7 @@ C {ipin.sym} -200 -510 0 0 {name=p4 lab=ref}
 C {ipin.sym} -200 -480 0 0 {name=p5 lab=clk}
 C {ipin.sym} -200 -450 0 0 {name=p7 lab=active}
 C {opin.sym} -200 -420 0 0 {name=p6 lab=cmp}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -140 0 0 {name=M1 l=40u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -140 0 0 {name=M1 l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -170 0 0 {name=l1 lab=tail}
 C {lab_pin.sym} 280 -140 0 0 {name=l2 lab=active}
 C {lab_pin.sym} 320 -110 0 0 {name=l3 lab=vss}
