@@ -4,14 +4,16 @@
 .include ../spice/sar_logic_cosim.spice
 
 * one supply as in the macro, with the converter's share read through Vsup
-Vmain vdd_src 0 {vdd}
+* The run starts from zero with uic, because the operating point of the d_cosim deck does
+* not converge at the slow corners; supply and reference rise in 0.5 us.
+Vmain vdd_src 0 PWL(0 0 0.5u {vdd})
 Rmain vdd_src vdd_logic 1m
 Vsup vdd_logic vdd 0
-Vref vref_src 0 0.9
+Vref vref_src 0 PWL(0 0 0.5u 0.9)
 Rref vref_src vref 100
 
-* clock 1 MHz with 2 ns edges
-Vclk clk_src 0 PULSE(0 {vdd} 0 2n 2n 498n 1u)
+* clock 1 MHz with 2 ns edges, from 1 us
+Vclk clk_src 0 PULSE(0 {vdd} 1u 2n 2n 498n 1u)
 Rclk clk_src clk 50
 
 * start rises on the falling edge before E0 = 2 us and is held, so each result at
@@ -59,7 +61,7 @@ set num_threads=1
 save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 save v(done) v(vdd) v(vref) v(clk) v(track) v(cmp_clk) v(cmp) v(xadc.bus) v(xadc.top_msb) v(xadc.top_ref)
 save i(vsup) i(vref) i(vleak_top)
-tran 1n 42u 0 1n
+tran 1n 42u 0 1n uic
 
 let half = 0.5 * v(vdd)[length(v(vdd)) - 1]
 let lsb = 0.9 / 1024
