@@ -24,7 +24,7 @@ The offset is referred to V_PTAT through the array's attenuation at the top plat
 The first-size record came from `signoff sim benches/records/sar.toml comparator_offset --corner typical --samples 50` on the first schematic, before the bench tightened the charge tolerance. Four of its samples stopped with "timestep too small" at node vdd. Samples 9 and 36 stopped before the comparator first found the top input above the reference, and samples 12 and 35 after it, so those two still gave an offset. Sample 31 ran to the end without that decision, so its offset lay above the ramp. The first column counts the 47 samples that gave an offset in that record. For the second column the deck of each of those five samples was run again with ngspice and `.option chgtol=1e-16` added, and sample 31 also with its ramp extended to +18 mV in 0.2 mV steps. All five then finished, and sample 31 read +6.2 mV. The last two columns have no failing sample. The present column is `signoff sim -j 2 benches/records/sar.toml comparator_offset --corner typical --samples 50` with the 20u tail, 2,341 s of CPU.
 
 | Quantity | First sizes, record | First sizes, completed | Pair resized, 40u tail | Present, 20u tail |
-|---|---|---|---| ---|
+|---|---|---|---|---|
 | Samples with an offset | 47 of 50 | 50 of 50 | 50 of 50 | 50 of 50 |
 | Mean (mV) | 0.25 | 0.32 | 0.10 | 0.09 |
 | Sigma (mV) | 2.65 | 2.78 | 0.91 | 0.94 |
