@@ -1,7 +1,7 @@
 * estimated wire loads of the ptat front end, dropped once the block is drawn
 
-.subckt ptat_frontend_wires vss vg vcp va vb vptat nbias
-* mirror gate runs to five mirror legs, the start-up and the op-amp output, about 400 um of Metal2
+.subckt ptat_frontend_wires vss vg vcp va vb vptat nbias o1
+* mirror gate runs to five mirror legs, the start-up's copy and the op-amp output, about 400 um of Metal2
 xcvg vg vss cparasitic c=40f
 * cascode gate runs beside the mirror gate
 xcvcp vcp vss cparasitic c=30f
@@ -11,6 +11,8 @@ xcva va vss cparasitic c=60f
 xcvb vb vss cparasitic c=20f
 * output leg to the trim string and on to the sampler's bus, about 300 um
 xcvptat vptat vss cparasitic c=50f
-* bias leg to the op-amp and the start-up release device, about 200 um
+* bias leg to the op-amp, about 200 um
 xcnbias nbias vss cparasitic c=20f
+* op-amp's second-stage gate to the start-up beside it, about 100 um
+xco1 o1 vss cparasitic c=10f
 .ends ptat_frontend_wires

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# writes ptat_core.sch, ptat_opamp.sch, ptat_startup.sch and ptat_trim.sch beside this script
+# writes ptat_core.sch, ptat_opamp.sch and ptat_trim.sch beside this script
 # run: tclsh xschem/ptat_cells.tcl
 
 set here [file dirname [file normalize [info script]]]
@@ -122,9 +122,6 @@ array set size {
     load_w 4u load_l 8u stage2_w 32u
     cc_w 52u rz_w 0.5u rz_l 580u
     cbias_w 2u cbias_l 10u
-    release_w 0.5u release_l 15u
-    pullup_count 8 pullup_w 0.15u pullup_l 30u
-    start_w 1u start_l 2u
 }
 
 # ptat_core
@@ -168,7 +165,7 @@ finish ptat_core
 
 # ptat_opamp
 begin ptat_opamp
-foreach {kind name} {iopin vdd iopin vss ipin inp ipin inn opin out ipin nbias opin vcp} {
+foreach {kind name} {iopin vdd iopin vss ipin inp ipin inn opin out ipin nbias opin vcp iopin o1} {
     port $kind $name
 }
 
@@ -192,26 +189,6 @@ note "cascode bias: a narrow PMOS diode sets vcp one saturation voltage below th
 mos nmos M8 [list D vcp G nbias S vss B vss] $size(nbias_w) $size(nbias_l)
 mos pmos M9 [list D vcp G vcp S vdd B vdd] $size(cbias_w) $size(cbias_l)
 finish ptat_opamp
-
-# ptat_startup
-begin ptat_startup
-foreach {kind name} {iopin vdd iopin vss iopin vg iopin vcp ipin nbias} {
-    port $kind $name
-}
-
-note "weak pull-up stack, gate at vss: 11 nA at 125 C slow, 43 nA at -40 C fast"
-set previous vdd
-for {set i 0} {$i < $size(pullup_count)} {incr i} {
-    set next [expr {$i == $size(pullup_count) - 1 ? "kick" : "pu$i"}]
-    mos pmos MU$i [list S $previous G vss D $next B vdd] $size(pullup_w) $size(pullup_l)
-    set previous $next
-}
-note "release device on the bias leg: W/L = 0.033 beats the stack 1.5 times at -40 C and leaks under 4 nA at 125 C"
-mos nmos MK [list D kick G nbias S vss B vss] $size(release_w) $size(release_l)
-note "start devices pull the mirror and cascode gates low while kick is high, L = 2 um for low leakage when hot"
-mos nmos MST [list D vg G kick S vss B vss] $size(start_w) $size(start_l)
-mos nmos MSTC [list D vcp G kick S vss B vss] $size(start_w) $size(start_l)
-finish ptat_startup
 
 # ptat_trim
 begin ptat_trim
