@@ -14,10 +14,10 @@ rt0 0 trim0 10k
 
 * front end built out here so the loop can be broken at the op-amp output
 xcore vdd 0 vg vcp va vb vptat nbias ptat_core
-xamp vdd 0 vb va vx nbias vcp ptat_opamp
-xstart vdd 0 vg vcp nbias ptat_startup
+xamp vdd 0 vb va vx nbias vcp o1 ptat_opamp
+xstart vdd 0 vg vcp o1 ready ptat_startup
 xtrim vdd 0 vptat trim4 trim3 trim2 trim1 trim0 ptat_trim
-xwires 0 vg vcp va vb vptat nbias ptat_frontend_wires
+xwires 0 vg vcp va vb vptat nbias o1 ptat_frontend_wires
 
 * sampler input as the next stage
 xcs vptat cs cap_cmim w=29.44u l=29.44u
@@ -28,7 +28,7 @@ vinj vg vx dc 0 ac 0
 iinj 0 vx dc 0 ac 0
 
 .nodeset v(vg)={vdd-0.6} v(vx)={vdd-0.6} v(vcp)={vdd-0.6} v(va)=0.68 v(vb)=0.68 v(nbias)=0.35 v(vptat)=0.5
-.nodeset v(xstart.kick)=0 v(xamp.o1)={vdd-0.4} v(xamp.d1)={vdd-0.4} v(xamp.tail)=0.4 v(xcore.q8)=0.64 v(xcore.pa)={vdd-0.15} v(xcore.pb)={vdd-0.15} v(xcore.po)={vdd-0.15}
+.nodeset v(xstart.kick)=0 v(xstart.sense)={vdd} v(ready)={vdd} v(o1)={vdd-0.4} v(xamp.d1)={vdd-0.4} v(xamp.tail)=0.4 v(xcore.q8)=0.64 v(xcore.pa)={vdd-0.15} v(xcore.pb)={vdd-0.15} v(xcore.po)={vdd-0.15}
 
 * transfer line at the run's own temperature, for the operating-point check
 bline line 0 v=1.758e-3*(temper + 273.15)

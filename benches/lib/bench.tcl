@@ -307,7 +307,7 @@ proc bench::frontend_points {name points} {
         append body ".param vdd=$vdd\n"
         append body "Vsup vdd_src 0 PWL(0 0 100u {vdd})\nRsup vdd_src vdd 1m\n"
         append body [bench::trim_pins $word] \n
-        append body "Xfrontend vdd 0 trim4 trim3 trim2 trim1 trim0 vptat ptat_frontend\n"
+        append body "Xfrontend vdd 0 trim4 trim3 trim2 trim1 trim0 vptat ready ptat_frontend\n"
         append body ".control\n"
         append body "set num_threads=1\n"
         append body "option temp=$temp\n"

@@ -54,7 +54,7 @@ proc frontend::sweep {name cells top vdd word temperatures {extra {}}} {
         set level [expr {(($word >> $bit) & 1) * $vdd}]
         append body "Vtrim$bit trim_src$bit 0 $level\nRtrim$bit trim_src$bit trim$bit 10k\n"
     }
-    append body "Xfrontend vdd 0 trim4 trim3 trim2 trim1 trim0 vptat $top\n"
+    append body "Xfrontend vdd 0 trim4 trim3 trim2 trim1 trim0 vptat ready $top\n"
 
     # Nodesets on the gates lead the first point to the running core. Without them source
     # stepping fails on the metered core and the transient fallback stops on a small timestep.

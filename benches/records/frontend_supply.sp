@@ -12,7 +12,7 @@ rt2 0 trim2 10k
 rt1 0 trim1 10k
 rt0 0 trim0 10k
 
-xdut vdd 0 trim4 trim3 trim2 trim1 trim0 vptat ptat_frontend
+xdut vdd 0 trim4 trim3 trim2 trim1 trim0 vptat ready ptat_frontend
 
 * next stage
 xcs vptat cs cap_cmim w=29.44u l=29.44u
