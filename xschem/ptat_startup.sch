@@ -199,29 +199,14 @@ N 1020 500 1020 520 {lab=ready}
 N 1020 500 1100 500 {lab=ready}
 N 1100 500 1140 500 {lab=ready}
 N 1140 500 1300 500 {lab=ready}
-T {o1 pull-up: four 0.15/30 um hold the op-amp's second stage off with 20 to 90 nA,} 900 -160 0 0 0.25 0.25 {}
-T {which the op-amp's first stage overrides once the core biases it} 900 -140 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MO0 l=30u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 0 0 0 {name=l57 sig_type=std_logic lab=vdd}
-N 1140 0 1180 0 {lab=ready}
-N 1220 30 1220 70 {}
-N 1140 0 1140 100 {lab=ready}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 100 0 0 {name=MO1 l=30u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 100 0 0 {name=l58 sig_type=std_logic lab=vdd}
-N 1140 100 1180 100 {lab=ready}
-N 1220 130 1220 170 {}
-N 1140 100 1140 200 {lab=ready}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=MO2 l=30u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 200 0 0 {name=l59 sig_type=std_logic lab=vdd}
-N 1140 200 1180 200 {lab=ready}
-N 1220 230 1220 270 {}
-N 1140 200 1140 300 {lab=ready}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MO3 l=30u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 300 0 0 {name=l60 sig_type=std_logic lab=vdd}
+T {o1 pull-up 0.15/120 um holds the op-amp's second stage off with 20 to 90 nA, which the op-amp's first stage} 900 -160 0 0 0.25 0.25 {}
+T {overrides once the core biases it. One long device leaves no floating node.} 900 -140 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MO l=120u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 300 0 0 {name=l57 sig_type=std_logic lab=vdd}
 N 1140 300 1180 300 {lab=ready}
 N 1140 300 1140 500 {lab=ready}
-N 1220 -30 1220 -60 {}
-C {lab_pin.sym} 1220 -60 0 0 {name=l61 sig_type=std_logic lab=vdd}
+N 1220 270 1220 240 {}
+C {lab_pin.sym} 1220 240 0 0 {name=l58 sig_type=std_logic lab=vdd}
 N 1220 330 1220 380 {lab=o1}
 N 1220 380 1300 380 {lab=o1}
 N 900 500 900 760 {lab=kick}
@@ -231,9 +216,9 @@ N 300 600 380 600 {lab=kick}
 T {start devices 0.15/20 um: 0.5 to 1.8 uA, a limited pull that the loop takes over without a kick,} 900 900 0 0 0.25 0.25 {}
 T {and L for leakage under 3 nA at 125 C} 900 920 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 800 0 0 {name=MST l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 800 0 0 {name=l62 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 800 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1250 800 0 0 {name=MSTC l=20u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1270 800 0 0 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1270 800 0 0 {name=l60 sig_type=std_logic lab=vss}
 N 900 760 1060 760 {lab=kick}
 N 1060 760 1200 760 {lab=kick}
 N 1060 760 1060 800 {lab=kick}
@@ -241,13 +226,13 @@ N 1060 800 1080 800 {lab=kick}
 N 1200 760 1200 800 {lab=kick}
 N 1200 800 1230 800 {lab=kick}
 N 1120 770 1120 740 {}
-C {lab_pin.sym} 1120 740 0 0 {name=l64 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 1120 740 0 0 {name=l61 sig_type=std_logic lab=vg}
 N 1270 770 1270 740 {}
-C {lab_pin.sym} 1270 740 0 0 {name=l65 sig_type=std_logic lab=vcp}
+C {lab_pin.sym} 1270 740 0 0 {name=l62 sig_type=std_logic lab=vcp}
 N 1120 830 1120 860 {}
-C {lab_pin.sym} 1120 860 0 0 {name=l66 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 860 0 0 {name=l63 sig_type=std_logic lab=vss}
 N 1270 830 1270 860 {}
-C {lab_pin.sym} 1270 860 0 0 {name=l67 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 700 500 0 0 {name=l68 sig_type=std_logic lab=sense}
-C {lab_pin.sym} 100 940 0 0 {name=l69 sig_type=std_logic lab=ref}
-C {lab_pin.sym} 900 500 0 0 {name=l70 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 1270 860 0 0 {name=l64 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 700 500 0 0 {name=l65 sig_type=std_logic lab=sense}
+C {lab_pin.sym} 100 940 0 0 {name=l66 sig_type=std_logic lab=ref}
+C {lab_pin.sym} 900 500 0 0 {name=l67 sig_type=std_logic lab=kick}
