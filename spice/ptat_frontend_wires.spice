@@ -1,8 +1,9 @@
 * estimated wire loads of the ptat front end, dropped once the block is drawn
 
 .subckt ptat_frontend_wires vss vg vcp va vb vptat nbias
-* mirror gate runs to five mirror legs, the start-up and the op-amp output, about 400 um of Metal2
-xcvg vg vss cparasitic c=40f
+* mirror gate runs along both rows of the 16-unit mirror array (about 2 x 200 um), to the bias leg,
+* the start-up and the op-amp output, about 600 um of Metal2
+xcvg vg vss cparasitic c=60f
 * cascode gate runs beside the mirror gate
 xcvcp vcp vss cparasitic c=30f
 * 1x node spans the common-centroid array of 272 units and reaches the op-amp input

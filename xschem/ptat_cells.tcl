@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# writes ptat_core.sch, ptat_opamp.sch, ptat_startup.sch and ptat_trim.sch beside this script
+# writes ptat_opamp.sch, ptat_startup.sch and ptat_trim.sch beside this script
 # run: tclsh xschem/ptat_cells.tcl
 
 set here [file dirname [file normalize [info script]]]
@@ -106,65 +106,19 @@ proc capacitor {name plus minus w l} {
 
 # sizes; fingers stay at 5 um or less, since the kit's model gives a single wide finger far less current
 array set size {
-    mirror_w 10u mirror_l 10u
-    bias_w 5u bias_l 25u
-    cascode_w 20u cascode_l 1u
-    bias_cascode_w 5u bias_cascode_l 2u
-    rsil_share 5%
-    r1_w 2u r1_l 167u
-    rsil_w 1u rsil_l 163u
     r2_pieces 8 r2_w 2u r2_l 99.35u
     unit_w 2u unit_l 2.446u
     switch_w 40u switch_l 0.13u switch_ng 8
     inverter_w 1u inverter_l 0.13u
     nbias_w 2u nbias_l 8u tail_w 1u
     pair_w 40 pair_l 8 pair_ng 8
-    load_w 4u load_l 8u stage2_w 32u
-    cc_w 52u rz_w 0.5u rz_l 580u
-    cbias_w 2u cbias_l 10u
+    load_w 4u load_l 8u stage2_w 64u stage2_ng 16
+    cc_w 100u rz_w 0.5u rz_l 230u
+    cbias_w 2.5u cbias_l 10u
     release_w 0.5u release_l 15u
     pullup_count 8 pullup_w 0.15u pullup_l 30u
     start_w 1u start_l 2u
 }
-
-# ptat_core
-begin ptat_core
-foreach {kind name} {iopin vdd iopin vss ipin vg ipin vcp opin va opin vb opin vptat opin nbias} {
-    port $kind $name
-}
-
-note "mirror units W=$size(mirror_w) L=$size(mirror_l): 100 um2 for 0.1% matching of the output ratio"
-mos pmos MA [list S vdd G vg D pa B vdd] $size(mirror_w) $size(mirror_l) 2
-mos pmos MB [list S vdd G vg D pb B vdd] $size(mirror_w) $size(mirror_l) 2
-mos pmos MO1 [list S vdd G vg D po B vdd] $size(mirror_w) $size(mirror_l) 2
-mos pmos MO2 [list S vdd G vg D po B vdd] $size(mirror_w) $size(mirror_l) 2
-note "bias leg at a fifth of the branch current, 100 um2"
-mos pmos MI [list S vdd G vg D pi B vdd] $size(bias_w) $size(bias_l)
-
-note "cascodes W=$size(cascode_w) L=$size(cascode_l): low V_SG keeps 0.38 V headroom at 125 C, 1.08 V"
-mos pmos MAC [list S pa G vcp D va B vdd] $size(cascode_w) $size(cascode_l) 4
-mos pmos MBC [list S pb G vcp D vb B vdd] $size(cascode_w) $size(cascode_l) 4
-mos pmos MOC1 [list S po G vcp D vptat B vdd] $size(cascode_w) $size(cascode_l) 4
-mos pmos MOC2 [list S po G vcp D vptat B vdd] $size(cascode_w) $size(cascode_l) 4
-mos pmos MIC [list S pi G vcp D nbias B vdd] $size(bias_cascode_w) $size(bias_cascode_l)
-
-note "R1: rppd with an rsil section of $size(rsil_share) of R1 that cancels the tnf drift of n_F"
-resistor rppd R1 vb r1 $size(r1_w) $size(r1_l)
-resistor rsil R1S r1 q8 $size(rsil_w) $size(rsil_l)
-
-note "1x side: 16 unit devices, diode connected"
-for {set i 0} {$i < 16} {incr i} {
-    npn Q1_$i va va vss
-}
-note "8x side: 128 unit devices, diode connected"
-for {set i 0} {$i < 128} {incr i} {
-    npn Q8_$i q8 q8 vss
-}
-note "leakage dummies: 112 collectors on the 1x node match the 8x node's collector-substrate area"
-for {set i 0} {$i < 112} {incr i} {
-    npn QD_$i va vss vss
-}
-finish ptat_core
 
 # ptat_opamp
 begin ptat_opamp
@@ -181,14 +135,15 @@ mos nmos M2 [list D o1 G inp S tail B vss] $size(pair_w)u $size(pair_l)u $size(p
 note "load mirror"
 mos pmos M3 [list D d1 G d1 S vdd B vdd] $size(load_w) $size(load_l)
 mos pmos M4 [list D o1 G d1 S vdd B vdd] $size(load_w) $size(load_l)
-note "second stage at four times the tail current, M6 eight loads wide"
-mos pmos M6 [list D out G o1 S vdd B vdd] $size(stage2_w) $size(load_l) 8
-mos nmos M7A [list D out G nbias S vss B vss] $size(nbias_w) $size(nbias_l)
-mos nmos M7B [list D out G nbias S vss B vss] $size(nbias_w) $size(nbias_l)
-note "Miller capacitor and nulling resistor"
+note "second stage at eight times the tail current drives the mirror gates' 10 pF, M6 sixteen loads wide"
+mos pmos M6 [list D out G o1 S vdd B vdd] $size(stage2_w) $size(load_l) $size(stage2_ng)
+foreach name {M7A M7B M7C M7D} {
+    mos nmos $name [list D out G nbias S vss B vss] $size(nbias_w) $size(nbias_l)
+}
+note "Miller capacitor of 15 pF and nulling resistor of 120 kohm: 68 degrees or more at every corner"
 capacitor CC o1 cz $size(cc_w) $size(cc_w)
 resistor rppd RZ cz out $size(rz_w) $size(rz_l)
-note "cascode bias: a narrow PMOS diode sets vcp one saturation voltage below the mirror gate"
+note "cascode bias: a narrow PMOS diode sets vcp so that the mirror keeps 60 mV above saturation at 125 C and 1.08 V"
 mos nmos M8 [list D vcp G nbias S vss B vss] $size(nbias_w) $size(nbias_l)
 mos pmos M9 [list D vcp G vcp S vdd B vdd] $size(cbias_w) $size(cbias_l)
 finish ptat_opamp
