@@ -27,19 +27,18 @@ rcs cs 0 2k
 vinj vg vx dc 0 ac 0
 iinj 0 vx dc 0 ac 0
 
-.nodeset v(vg)={vdd-0.6} v(vx)={vdd-0.6} v(vcp)={vdd-0.6} v(va)=0.68 v(vb)=0.68 v(nbias)=0.35 v(vptat)=0.5
-.nodeset v(xstart.kick)=0 v(xamp.o1)={vdd-0.4} v(xamp.d1)={vdd-0.4} v(xamp.tail)=0.4 v(xcore.q8)=0.64 v(xcore.pa)={vdd-0.15} v(xcore.pb)={vdd-0.15} v(xcore.po)={vdd-0.15}
-
 * transfer line at the run's own temperature, for the operating-point check
 bline line 0 v=1.758e-3*(temper + 273.15)
 
 .control
 set num_threads=1
 
-* The configured shunt conductance stalls gmin and source stepping at -40 C, after which the
-* transient fallback lands in the latched state. It is dropped here, and the solve runs at
-* reltol 1e-3, which finds the same point as 1e-4 where both converge.
-option rshunt=1e20 reltol=1e-3
+* Newton, gmin and source stepping from nodesets miss the running core or land off the transfer
+* line with the mirror near weak inversion (note on the front-end operating points), so the
+* operating point is a transient with a 100 us ramp of the supply, as in the product. A 0.1 us
+* step stopped on a small timestep at slow_cold and -40 C, and 1 us runs through.
+option rshunt=1e20
+optran 0 0 0 1u 300u 100u
 
 * operating point: V_PTAT near the line and the branch tops balanced
 op

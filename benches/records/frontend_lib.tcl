@@ -43,70 +43,80 @@ proc frontend::core_variant {suffix body} {
     return [frontend::swap_line $body {^\.ends ptat_core$} ".ends ptat_core_$suffix"]
 }
 
-# operating points of a front end over temperature at one supply and trim word, found by
-# sweeping the temperature out from 27 C, since a fresh solve at each point can fail
+# operating points of a front end at several temperatures, one supply and one trim word, each
+# from a power-up along the specification's 100 us ramp, two side by side
 # returns a dict temp -> {vptat, balance and each extra label}
 proc frontend::sweep {name cells top vdd word temperatures {extra {}}} {
     variable root
-    set body ".include \"$root/spice/ptat_frontend.spice\"\n$cells\n"
-    append body "Vsup vdd_src 0 $vdd\nRsup vdd_src vdd 1\n"
-    for {set bit 0} {$bit < 5} {incr bit} {
-        set level [expr {(($word >> $bit) & 1) * $vdd}]
-        append body "Vtrim$bit trim_src$bit 0 $level\nRtrim$bit trim_src$bit trim$bit 10k\n"
-    }
-    append body "Xfrontend vdd 0 trim4 trim3 trim2 trim1 trim0 vptat $top\n"
+    set jobs {}
+    foreach temp $temperatures {
+        set body ".include \"$root/spice/ptat_frontend.spice\"\n$cells\n"
+        append body "Vsup vdd_src 0 PWL(0 0 100u $vdd)\nRsup vdd_src vdd 1m\n"
+        append body [bench::trim_pins $word] \n
+        append body "Xfrontend vdd 0 trim4 trim3 trim2 trim1 trim0 vptat $top\n"
 
-    # Nodesets on the gates lead the first point to the running core. Without them source
-    # stepping fails on the metered core and the transient fallback stops on a small timestep.
-    # The gates follow this sweep's supply, not the corner's vdd parameter.
-    append body ".option gminsteps=0\n"
-    append body ".nodeset v(xfrontend.vg)=[expr {$vdd - 0.59}] v(xfrontend.vcp)=[expr {$vdd - 0.582}] v(xfrontend.nbias)=0.29\n"
-
-    # The configured shunt conductance stalls gmin and source stepping of the core, so it is
-    # dropped here. Every point is checked below.
-    append body ".control\nset num_threads=1\noption rshunt=1e20\n"
-    # each sweep takes at least two points, since ngspice cannot index a vector of one
-    set low [tcl::mathfunc::min {*}$temperatures 26]
-    set high [tcl::mathfunc::max {*}$temperatures 28]
-    foreach {stop step} [list $low -1 $high 1] {
-        append body "dc temp 27 $stop $step\n"
-        append body "let vptat_sweep = v(vptat)\nlet balance_sweep = v(xfrontend.va) - v(xfrontend.vb)\n"
+        # A DC sweep over temperature no longer reaches the running core once the mirror works
+        # near weak inversion (note on the front-end operating points), so each point powers up.
+        append body ".control\nset num_threads=1\noption temp=$temp\n"
+        set vectors [list vptat v(vptat) balance "v(xfrontend.va) - v(xfrontend.vb)"]
+        set saved {v(vptat) v(xfrontend.va) v(xfrontend.vb)}
         foreach {extra_label vector} $extra {
-            append body "let ${extra_label}_sweep = $vector\n"
+            lappend vectors $extra_label $vector
+            lappend saved $vector
+        }
+        append body "save [join $saved]\n"
+        append body "tran 0.1u 160u 0 1u uic\n"
+        append body "meas tran early avg v(vptat) from=140u to=145u\n"
+        foreach {label vector} $vectors {
+            append body "let ${label}_t = $vector\nmeas tran $label avg ${label}_t from=155u to=160u\n"
+        }
+        append body "let drift_v = abs(vptat - early)\nprint drift_v\n.endc\n"
+        set point ${name}_[string map {- m} $temp]
+        lappend jobs [list $temp [bench::launch $point [bench::deck "$point: front-end operating point" $body]]]
+        # two runs at a time
+        if {[llength $jobs] == 2} {
+            lappend done {*}[frontend::collect $name $jobs [dict keys $extra]]
+            set jobs {}
         }
     }
-    append body "setplot const\n"
-    foreach temp $temperatures {
-        if {$temp < 27} {
-            set plot dc1
-            set index [expr {27 - $temp}]
+    lappend done {*}[frontend::collect $name $jobs [dict keys $extra]]
+    return [dict create {*}$done]
+}
+
+# values of finished power-ups; a point off the transfer line, with unbalanced branches or
+# still moving is a wrong solution
+proc frontend::collect {name jobs labels} {
+    set found {}
+    set failure ""
+    foreach pair $jobs {
+        lassign $pair temp job
+        if {[catch {frontend::point $name $temp [bench::values [bench::finish $job]] $labels} result]} {
+            if {$failure eq ""} {
+                set failure $result
+            }
         } else {
-            set plot dc2
-            set index [expr {$temp - 27}]
-        }
-        set label [string map {- m} $temp]
-        foreach quantity [concat vptat balance [dict keys $extra]] {
-            append body "let ${quantity}_$label = $plot.${quantity}_sweep\[$index\]\nprint ${quantity}_$label\n"
+            lappend found $temp $result
         }
     }
-    append body ".endc\n"
-    set values [bench::values [bench::simulate $name [bench::deck "$name: front-end operating points" $body]]]
-
-    # a point off the transfer line or with unbalanced branches is a wrong solution
-    set found [dict create]
-    foreach temp $temperatures {
-        set label [string map {- m} $temp]
-        set vptat [bench::value $values vptat_$label]
-        set balance [bench::value $values balance_$label]
-        set line [expr {1.758e-3 * ($temp + 273.15)}]
-        if {abs($vptat - $line) > 0.08 * $line || abs($balance) > 2e-3} {
-            error "$name: operating point at $temp C is off (V_PTAT $vptat V, branch tops $balance V apart)"
-        }
-        set result [dict create vptat $vptat balance $balance]
-        foreach {extra_label vector} $extra {
-            dict set result $extra_label [bench::value $values ${extra_label}_$label]
-        }
-        dict set found $temp $result
+    if {$failure ne ""} {
+        error $failure
     }
     return $found
+}
+
+proc frontend::point {name temp values labels} {
+    set vptat [bench::value $values vptat]
+    set balance [bench::value $values balance]
+    set line [expr {1.758e-3 * ($temp + 273.15)}]
+    if {abs($vptat - $line) > 0.08 * $line || abs($balance) > 2e-3} {
+        error "$name: operating point at $temp C is off (V_PTAT $vptat V, branch tops $balance V apart)"
+    }
+    if {[bench::value $values drift_v] > 88e-6} {
+        error "$name: V_PTAT still moves [bench::value $values drift_v] V at $temp C"
+    }
+    set result [dict create vptat $vptat balance $balance]
+    foreach label $labels {
+        dict set result $label [bench::value $values $label]
+    }
+    return $result
 }
