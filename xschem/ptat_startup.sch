@@ -13,15 +13,15 @@ C {opin.sym} 1300 500 0 0 {name=p6 lab=ready}
 T {A copy of a branch current, taken through vg and vcp like every mirror leg, is compared with a reference of its own,} -420 -400 0 0 0.25 0.25 {}
 T {so the start-up sees the core itself and not the op-amp bias. While kick is high it pulls vg and vcp with limited currents} -420 -380 0 0 0.25 0.25 {}
 T {and holds the op-amp second stage off through o1, so the loop leaves start-up from the side of too much current.} -420 -360 0 0 0.25 0.25 {}
-T {branch copy: 0.5/100 um in four pieces and a 0.5/2.5 um cascode on vcp,} -420 -300 0 0 0.25 0.25 {}
-T {W/L of a mirror leg and its cascode over 200, 15 nA at 27 C} -420 -280 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MS0 l=25u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {branch copy: 2/25 um in four pieces and a 2/2.5 um cascode on vcp,} -420 -300 0 0 0.25 0.25 {}
+T {W/L of a mirror leg (four 20/5 um units) over 200, 15 nA at 27 C} -420 -280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MS0 l=6.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 0 0 0 {name=l0 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MS1 l=25u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MS1 l=6.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 100 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MS2 l=25u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MS2 l=6.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 200 0 0 {name=l2 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MS3 l=25u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MS3 l=6.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 300 0 0 {name=l3 sig_type=std_logic lab=vdd}
 N 20 -30 20 -60 {}
 C {lab_pin.sym} 20 -60 0 0 {name=l4 sig_type=std_logic lab=vdd}
@@ -37,7 +37,7 @@ N -60 100 -60 200 {lab=vg}
 N -60 200 -20 200 {lab=vg}
 N -60 200 -60 300 {lab=vg}
 N -60 300 -20 300 {lab=vg}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MSC l=2.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MSC l=2.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 400 0 0 {name=l5 sig_type=std_logic lab=vdd}
 N -160 400 -20 400 {lab=vcp}
 N 20 430 20 500 {lab=sense}
