@@ -1,24 +1,19 @@
 #!/usr/bin/env tclsh
-# writes ptat_opamp.sch and ptat_trim.sch beside this script
+# writes ptat_trim.sch beside this script
 # run: tclsh xschem/ptat_cells.tcl
 
 set here [file dirname [file normalize [info script]]]
 
 # pin offsets of the symbols at rotation 0
 array set pins {
-    npn13G2 {C {20 -30} B {-20 0} E {20 30} S {20 0}}
     nmos {D {20 -30} G {-20 0} S {20 30} B {20 0}}
     pmos {D {20 30} G {-20 0} S {20 -30} B {20 0}}
     res {P {0 -30} M {0 30}}
-    cap {P {0 -30} M {0 30}}
 }
 array set symbols {
-    npn13G2 sg13g2_pr/npn13G2.sym
     nmos sg13g2_pr/sg13_lv_nmos.sym
     pmos sg13g2_pr/sg13_lv_pmos.sym
     rppd sg13g2_pr/rppd.sym
-    rsil sg13g2_pr/rsil.sym
-    cap sg13g2_pr/cap_cmim.sym
 }
 
 proc begin {cell} {
@@ -79,29 +74,11 @@ proc mos {kind name nets w l {ng 1}} {
     wire_labels $kind $x $y $nets
 }
 
-# selft=0 avoids the stall of the self-heating node at zero current, and a unit heats itself by under 1 mK
-proc npn {name collector base emitter} {
-    global lines symbols
-    lassign [place] x y
-    set attributes "name=$name model=npn13G2 spiceprefix=X Nx=1"
-    append attributes { lvs_format="Q@name @pinlist @model le=900e-9 we=70.0n m=@Nx selft=0"}
-    append attributes { format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
-    lappend lines "C {$symbols(npn13G2)} $x $y 0 0 {$attributes}"
-    wire_labels npn13G2 $x $y [list C $collector B $base E $emitter S vss]
-}
-
 proc resistor {model name plus minus w l} {
     global lines symbols
     lassign [place] x y
     lappend lines "C {$symbols($model)} $x $y 0 0 {name=$name w=$w l=$l model=$model body=vss spiceprefix=X b=0 m=1}"
     wire_labels res $x $y [list P $plus M $minus]
-}
-
-proc capacitor {name plus minus w l} {
-    global lines symbols
-    lassign [place] x y
-    lappend lines "C {$symbols(cap)} $x $y 0 0 {name=$name w=$w l=$l model=cap_cmim spiceprefix=X m=1}"
-    wire_labels cap $x $y [list P $plus M $minus]
 }
 
 # sizes; fingers stay at 5 um or less, since the kit's model gives a single wide finger far less current
@@ -110,40 +87,7 @@ array set size {
     unit_w 2u unit_l 2.446u
     switch_w 40u switch_l 0.13u switch_ng 8
     inverter_w 1u inverter_l 0.13u
-    nbias_w 2u nbias_l 8u tail_w 1u
-    pair_w 40 pair_l 8 pair_ng 8
-    load_w 4u load_l 8u stage2_w 64u stage2_ng 16
-    cc_w 100u rz_w 0.5u rz_l 230u
-    cbias_w 2.5u cbias_l 10u
 }
-
-# ptat_opamp
-begin ptat_opamp
-foreach {kind name} {iopin vdd iopin vss ipin inp ipin inn opin out ipin nbias opin vcp iopin o1} {
-    port $kind $name
-}
-
-note "bias diode, and a tail at half the bias current to keep the loop slow"
-mos nmos MN0 [list D nbias G nbias S vss B vss] $size(nbias_w) $size(nbias_l)
-mos nmos MT [list D tail G nbias S vss B vss] $size(tail_w) $size(nbias_l)
-note "input pair W L = [expr {$size(pair_w) * $size(pair_l)}] um2 in weak inversion for low offset"
-mos nmos M1 [list D d1 G inn S tail B vss] $size(pair_w)u $size(pair_l)u $size(pair_ng)
-mos nmos M2 [list D o1 G inp S tail B vss] $size(pair_w)u $size(pair_l)u $size(pair_ng)
-note "load mirror"
-mos pmos M3 [list D d1 G d1 S vdd B vdd] $size(load_w) $size(load_l)
-mos pmos M4 [list D o1 G d1 S vdd B vdd] $size(load_w) $size(load_l)
-note "second stage at eight times the tail current drives the mirror gates' 10 pF, M6 sixteen loads wide"
-mos pmos M6 [list D out G o1 S vdd B vdd] $size(stage2_w) $size(load_l) $size(stage2_ng)
-foreach name {M7A M7B M7C M7D} {
-    mos nmos $name [list D out G nbias S vss B vss] $size(nbias_w) $size(nbias_l)
-}
-note "Miller capacitor of 15 pF and nulling resistor of 120 kohm: 68 degrees or more at every corner"
-capacitor CC o1 cz $size(cc_w) $size(cc_w)
-resistor rppd RZ cz out $size(rz_w) $size(rz_l)
-note "cascode bias: a narrow PMOS diode sets vcp so that the mirror keeps 60 mV above saturation at 125 C and 1.08 V"
-mos nmos M8 [list D vcp G nbias S vss B vss] $size(nbias_w) $size(nbias_l)
-mos pmos M9 [list D vcp G vcp S vdd B vdd] $size(cbias_w) $size(cbias_l)
-finish ptat_opamp
 
 # ptat_trim
 begin ptat_trim
