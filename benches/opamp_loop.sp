@@ -1,4 +1,4 @@
-opamp_loop: phase margin of the ptat core loop through the Miller op-amp
+opamp_loop: phase margin of the ptat core loop through the Miller op-amp, run by benches/opamp_loop.tcl
 
 .include ../spice/ptat_frontend.spice
 
@@ -33,12 +33,9 @@ bline line 0 v=1.758e-3*(temper + 273.15)
 .control
 set num_threads=1
 
-* Newton, gmin and source stepping from nodesets miss the running core or land off the transfer
-* line with the mirror near weak inversion (note on the front-end operating points), so the
-* operating point is a transient with a 100 us ramp of the supply, as in the product. A 0.1 us
-* step stopped on a small timestep at slow_cold and -40 C, and 1 us runs through.
+* benches/opamp_loop.tcl runs this deck with a nodeset on every node from a power-up, which
+* the operating point below starts from
 option rshunt=1e20
-optran 0 0 0 1u 300u 100u
 
 * operating point: V_PTAT near the line and the branch tops balanced
 op

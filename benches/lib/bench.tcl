@@ -335,3 +335,38 @@ proc bench::frontend_points {name points} {
     }
     return $found
 }
+
+# node voltages at the last point of an ngspice ASCII raw file, as a dict node -> volts
+proc bench::raw_last_voltages {text} {
+    if {![regexp {No\. Variables:\s*(\d+)} $text -> count] || ![regexp {\nVariables:\n(.*?)\nValues:\n(.*)$} $text -> names values]} {
+        error "not an ngspice ASCII raw file"
+    }
+    set kinds {}
+    foreach line [split $names \n] {
+        if {[llength $line] < 3} {
+            error "garbled variable line '$line'"
+        }
+        lappend kinds [lindex $line 1] [lindex $line 2]
+    }
+    if {[llength $kinds] != 2 * $count} {
+        error "the raw file names [expr {[llength $kinds] / 2}] variables, not $count"
+    }
+    # a point is its index, then one value a variable
+    set numbers [regexp -all -inline {\S+} $values]
+    set width [expr {$count + 1}]
+    if {[llength $numbers] < $width || [llength $numbers] % $width != 0} {
+        error "the raw file's values do not make whole points of $count variables"
+    }
+    set last [lrange $numbers end-[expr {$count - 1}] end]
+    set found [dict create]
+    foreach {name kind} $kinds value $last {
+        if {![bench::is_number $value]} {
+            error "value '$value' of $name is not a number"
+        }
+        if {$kind eq "voltage"} {
+            regexp {^v\((.*)\)$} $name -> name
+            dict set found $name $value
+        }
+    }
+    return $found
+}
