@@ -5,16 +5,16 @@ set temperatures {-40 0 27 40 85 125}
 set slope 1.758e-3
 
 # rppd length that matches R1 at 27 C
-set body "Ishort 0 short 2.4u\nXshort short 0 0 rppd w=2u l=167u b=0 m=1\n"
-append body "Ilong 0 long 2.4u\nXlong long 0 0 rppd w=2u l=200u b=0 m=1\n"
-append body "Isil 0 sil 2.4u\nXsil sil 0 0 rsil w=1u l=163u b=0 m=1\n"
+set body "Ishort 0 short 2.4u\nXshort short 0 0 rppd w=2u l=166.3u b=0 m=1\n"
+append body "Ilong 0 long 2.4u\nXlong long 0 0 rppd w=2u l=199.3u b=0 m=1\n"
+append body "Isil 0 sil 2.4u\nXsil sil 0 0 rsil w=1u l=176u b=0 m=1\n"
 append body ".control\noption temp=27\nop\n"
 append body "let r_short = v(short)/2.4u\nlet r_long = v(long)/2.4u\nlet r_sil = v(sil)/2.4u\n"
 append body "print r_short r_long r_sil\n.endc\n"
 set values [bench::values [bench::simulate r1_length [bench::deck "r1_length: R1 pieces at 27 C" $body]]]
 set short [bench::value $values r_short]
 set per_metre [expr {([bench::value $values r_long] - $short) / 33e-6}]
-set length [expr {167e-6 + [bench::value $values r_sil] / $per_metre}]
+set length [expr {166.3e-6 + [bench::value $values r_sil] / $per_metre}]
 puts "r1_ohm = [format %.1f [expr {$short + [bench::value $values r_sil]}]]"
 puts "rppd_length_um = [format %.3f [expr {$length * 1e6}]]"
 
