@@ -170,6 +170,26 @@ test fine-garbled "a garbled residue fails" -body {
     bench::fine_code 600 -0.066 0.2e-3x
 } -returnCodes error -result {'0.2e-3x' is not a number}
 
+# node voltages from an ngspice ASCII raw file
+
+set raw_header "Title: * raw\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 4\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\n\t2\txcore.pa\tvoltage\n\t3\ti(v1)\tcurrent\nValues:\n"
+
+test raw-known "the last point's voltages, with v() taken off and currents left out" -body {
+    bench::raw_last_voltages "$raw_header 0\t1e-6\n\t0.5\n\t0.25\n\t-1e-3\n\n 1\t2e-6\n\t1.2\n\t0.986\n\t-2e-3\n"
+} -result {a 1.2 xcore.pa 0.986}
+
+test raw-short "a point cut short fails" -body {
+    bench::raw_last_voltages "$raw_header 0\t1e-6\n\t0.5\n\t0.25\n\t-1e-3\n\n 1\t2e-6\n\t1.2\n"
+} -returnCodes error -match glob -result {*whole points*}
+
+test raw-garbled "a value that is no number fails" -body {
+    bench::raw_last_voltages "$raw_header 0\t1e-6\n\t0.5\n\tnan\n\t-1e-3\n"
+} -returnCodes error -match glob -result {*not a number}
+
+test raw-missing "text that is no raw file fails" -body {
+    bench::raw_last_voltages "ngspice stopped\n"
+} -returnCodes error -result {not an ngspice ASCII raw file}
+
 # the product's trim procedure, through its command line
 
 test trim-known "a part 3% high at 27 C" -body {
