@@ -26,30 +26,35 @@ The pins, the transfer line, the timing and the trim are given in the datasheet 
 
 ## Results
 
-The table is signoff's spec/table.md from the .ci/run of 2026-12-25 at the commit that sets chgtol 1e-16 in the d_cosim conversion decks, on a clean clone with ../shared beside it and an empty HOME (`signoff run signoff/khutor_thermo.toml`, lock PASS 2 of 2, faults PASS 1 of 1). Every figure comes from the schematic: no block is drawn or extracted yet, and no figure comes from the model, which is not built. The whole-macro conversions run the logic from its RTL in d_cosim with kit cells on every pin; the power row runs the logic's gate netlist on the kit's cells. The verdict of that run is SIGNOFF OPEN: every row with a bench is met, and the rows whose model, logic bench, flow or layout is not built stand in signoff/pending with their reasons. The stretch limit of the trimmed reading (1 C) is missed at slow_cold and fast_hot at 125 C and 1.08 V, where the output mirror loses headroom (signoff/pending, output_mirror_ratio).
+The table is signoff's spec/table.md from the .ci/run of 2026-12-25 at the commit that keeps the mended comparator case in signoff/crossings.toml, on a clean clone with ../shared beside it and an empty HOME (`signoff run signoff/khutor_thermo.toml`, lock PASS 2 of 2, faults PASS 1 of 1). The same run gave SIGNOFF PASS for signoff/sar_cdac.toml (DRC, LVS, extraction, the lsb_weight row at three corners and the layout fault) and for signoff/crossings.toml. The sampler, drivers, comparator and front end are simulated from their schematics with estimated wire loads, and the bridge-capacitor array from its extracted layout, in every row that converts: the cells.spice of each convert, trimmed and supply run holds the flat extracted sar_cdac, while signoff's status column still says "on the schematic" for those rows. The phase margin and the core's operating points are schematic only. No figure comes from the model, which is not built. The whole-macro conversions run the logic from its RTL in d_cosim with kit cells on every pin, and the power row runs the logic's gate netlist on the kit's cells. The verdict of that run is SIGNOFF OPEN: every row with a bench is met, and the rows whose model, logic bench or flow is not built stand in signoff/pending with their reasons.
+
+The stretch limit of the trimmed reading (1 C) is met at slow_cold and fast_hot and missed at typical, where the trim reading at 27 C was 601 and chose word 15, so every point reads 0.4 to 0.9 C low and 125 C at 1.08 V reads -1.4 C. One trim step moves the reading at 125 C by about 1.3 C, so the stretch limit is within one trim step there.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole macro in ngspice, every analog block on transistors and the logic acting: code + 0.5 against 1024 V_PTAT / V_REF, done 12 clocks after start | at least -2, at most 2 | 0.40653 | LSB | typical temp=27 | -0.21092 | 0.40653 | met on the schematic |
-| the same conversion at every corner | at least -2, at most 2 | -0.49372 | LSB | fast_hot temp=-40 | -0.49372 | 0.40653 | met on the schematic |
-| reading after a one-point trim at 27 C and 1.2 V; transistors, with the extracted array | at least -2, at most 2 | -1.9 | C | fast_hot | -1.9 | 0.1 | met on the schematic |
-| the same reading held to the stretch limit | at least -1, at most 1 | -1.9 | C | fast_hot | -1.9 | 0.1 | missed on the schematic (stretch) |
-| core operating points at -40, 27 and 125 C with fixed-seed mismatch, trimmed at 27 C; every sample | at least -3.5, at most 3.5 | -1.9 | C | typical sample 18 | -1.9 | 1.6 | met on the schematic |
-| untrimmed reading error at 27 C, reported as mean -/+ 3 sigma | no limit | -12.179 | C | typical, 3sigma of 50 samples | -12.179 | 13.679 | measured on the schematic (stretch) |
-| reading shift over 1.08 to 1.32 V at 27 C; transistors | at least -0.5, at most 0.5 | -0.5 | C | fast_hot temp=27 | -0.5 | -0.019 | met on the schematic |
-| trimmed V_PTAT at 125 C, so the output mirror keeps its headroom at 1.08 V | at most 0.85 | 0.69806 | V | typical temp=125 vdd=1.08 | 0.69709 | 0.69806 | met on the schematic |
-| smallest rise of V_PTAT from one trim code to the next, over all 31 steps | at least 0 | 0.27161 | % | slow_cold temp=125 | 0.27161 | 0.30216 | met on the schematic |
-| core loop through the Miller op-amp; schematic | at least 55 | 65.223 | deg | fast_hot temp=-40 | 65.223 | 70.897 | met on the schematic |
-| from the end of a 100 us supply ramp until V_PTAT stays within 0.5 LSB of its final value, which lies within 5% of the transfer line | at most 50 | 22.351 | us | slow_cold temp=125 | 0.62 | 22.351 | met on the schematic |
-| all supply and reference pins at 10 kS/s, clock running; transistors | at most 25 | 15.862 | uW | typical | 15.862 | 15.862 | met on the schematic |
+| whole macro in ngspice, every analog block on transistors and the logic acting: code + 0.5 against 1024 V_PTAT / V_REF, done 12 clocks after start | at least -2, at most 2 | 0.61623 | LSB | typical temp=27 | -0.49228 | 0.61623 | met on the schematic |
+| the same conversion at every corner | at least -2, at most 2 | 0.61623 | LSB | typical temp=27 | -0.49228 | 0.61623 | met on the schematic |
+| reading after a one-point trim at 27 C and 1.2 V; transistors, with the extracted array | at least -2, at most 2 | -1.4 | C | typical | -1.4 | 0.1 | met on the schematic |
+| the same reading held to the stretch limit | at least -1, at most 1 | -1.4 | C | typical | -1.4 | 0.1 | missed on the schematic (stretch) |
+| core operating points at -40, 27 and 125 C with fixed-seed mismatch, trimmed at 27 C; every sample | at least -3.5, at most 3.5 | 2.6 | C | typical sample 11 | -1.9 | 2.6 | met on the schematic |
+| untrimmed reading error at 27 C, reported as mean -/+ 3 sigma | no limit | -15.979 | C | typical, 3sigma of 50 samples | -15.979 | 17.719 | measured on the schematic (stretch) |
+| reading shift over 1.08 to 1.32 V at 27 C; transistors | at least -0.5, at most 0.5 | -0.1 | C | fast_hot temp=27 | -0.1 | -0.034 | met on the schematic |
+| trimmed V_PTAT at 125 C, so the output mirror keeps its headroom at 1.08 V | at most 0.85 | 0.70048 | V | typical temp=125 vdd=1.08 | 0.69919 | 0.70048 | met on the schematic |
+| smallest rise of V_PTAT from one trim code to the next, over all 31 steps | at least 0 | 0.28581 | % | slow_cold temp=125 | 0.28581 | 0.3025 | met on the schematic |
+| core loop through the Miller op-amp; schematic | at least 55 | 67.816 | deg | fast_hot temp=-40 | 67.816 | 74.593 | met on the schematic |
+| from the end of a 100 us supply ramp until V_PTAT stays within 0.5 LSB of its final value, which lies within 5% of the transfer line | at most 50 | 20.784 | us | slow_cold temp=-40 | 3.05 | 20.784 | met on the schematic |
+| all supply and reference pins at 10 kS/s, clock running; transistors | at most 25 | 18.529 | uW | typical | 18.529 | 18.529 | met on the schematic |
 | model with the extracted array capacitances | at most 0.5 |  | LSB |  |  |  | not measured |
 | model against transistors, trimmed readings at -40, 0, 40, 85 and 125 C | at most 0.5 |  | C |  |  |  | not measured |
-| bounding box of the drawn bridge-capacitor array, reported | no limit |  | um2 |  |  |  | not measured (stretch) |
+| bounding box of the drawn bridge-capacitor array, reported | no limit | 6511.3 | um2 | the bounding box of sar_cdac | 6511.3 | 6511.3 | measured (stretch) |
 | self-checking bench of the conversion logic around the model | at least 0, at most 0 |  | count |  |  |  | not measured |
 | outputs that are unknown after the start pulse | at least 0, at most 0 |  | count |  |  |  | not measured |
 | worst setup slack of the routed logic at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack of the routed logic at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | routing and DRC violations of the routed logic | at least 0, at most 0 |  | count |  |  |  | not measured |
+| from a supply step with a 10 ns edge until V_PTAT stays within 0.5 LSB of its final value, which lies within 5% of the transfer line, with ready high | at most 50 | 36.487 | us | slow_cold ramp=10n temp=-40 | 18.048 | 36.487 | met on the schematic |
+| the same from the end of a supply ramp of 1 to 100 us | at most 50 | 36.071 | us | slow_cold ramp=1u temp=-40 | 3.0151 | 36.071 | met on the schematic |
+| the same from the end of a 1 us dip of the supply to half its value, after a power-up along the 100 us ramp | at most 50 | 20.411 | us | slow_cold temp=-40 | 9.969 | 20.411 | met on the schematic |
 
 ## Set-up and use
 
@@ -84,20 +89,10 @@ Every test (pytest, tcltest and `signoff run` on each configuration in signoff/)
 
 | Run | CPU | Source |
 |---|---|---|
-| one whole-macro conversion with the logic in d_cosim (Icarus), from the 150 us power-up, chgtol 1e-16, 1 us bound | 79 s, 81 s wall | `make convert` at typical and 27 C on an idle machine, timed with /usr/bin/time |
-| one whole-macro conversion and 6 us of idle clocks with the gate netlist of the logic on kit cells, from the power-up (the power bench) | 225 s | `signoff sim ... power --corner typical` on an idle machine, timed with /usr/bin/time |
-| the whole CI run (.ci/run, 8 cores) | 8,733 s (8,621 s user, 112 s system), 19 min 27 s wall | the .ci/run named above, timed with /usr/bin/time |
+| one whole-macro conversion with the logic in d_cosim (Icarus), from the 150 us power-up, trapezoidal, chgtol 1e-16, 1 us bound | 70 to 94 s | nine scratch runs of the convert deck on one thread each, three at a time (note on the CI run time, fourth round) |
+| the same with the project's gear integration | 104 to 141 s | the same nine points |
+| the whole CI run (.ci/run, 8 cores) | 9,968 s (9,903 s user, 65 s system), 23 min 43 s wall | the .ci/run named above, timed with /usr/bin/time |
 
-The 8,733 s by bench, as shares in proportion to the wall time of each bench's ngspice runs in that CI run (the machine was loaded to about 17 runs on 8 cores, so a conversion took about 120 s of CPU there against 79 s alone):
+The CI run holds 69 d_cosim conversions (trimmed 48, supply 12, convert 9), one gate-level conversion (power), 50 mismatch samples of the front end, 36 start-up runs of the project's rows and 9 of the locked one, 6 loop runs, the trim sweep and headroom runs, the op-amp fault's 9 start-up reruns, the crossing case, and the array's DRC, LVS, extraction, three weight runs and its fault. signoff reports no CPU by run, so no split by bench is given. The conversions take most of it: 69 at 70 to 94 s alone is 4,800 to 6,500 s, and the machine ran about 20 processes on 8 cores for most of the run.
 
-| Bench | Runs | ngspice decks | CPU, estimated |
-|---|---|---|---|
-| trimmed | 3 | 48 conversions | 5,760 s |
-| supply | 3 | 12 conversions | 1,710 s |
-| convert | 9 | 9 conversions | 440 s |
-| power | 1 | 1 gate-level conversion | 260 s |
-| core_mismatch | 50 | 200 front-end power-ups | 170 s |
-| opamp_loop, trim_sweep, startup, headroom | 24 | 27 | 360 s |
-| the startup bench with the op-amp fault, at the three corners | 9 | 9 | 50 s |
-
-A 2-core machine would take about 73 minutes for the same CPU, inside the 2 h that CI allows; the trimmed and power benches have 60 minutes a run for such a machine. The earlier runs and what changed are in the note on the CI run time.
+The total is within the 10,000 s that CI may use, with little to spare. A 2-core machine would take about 83 minutes for the same CPU, inside the 2 h that CI allows. The conversion benches have 45 (convert), 60 (supply, power) and 100 minutes (trimmed) a run for such a machine. The earlier runs and what changed are in the note on the CI run time.
