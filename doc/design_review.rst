@@ -19,7 +19,7 @@ Findings of the first review
      - The array (1.24 pF) settled through 250 kohm with the top plates opening at E1.5, so a conversion that started from the previous DAC state read 2.3 LSB low at typical and 5 LSB low at slow, with a sign that follows temperature.
      - serious
      - The sampler tracks while idle, the top plates open at E2 (a 2 us window), and the output leg carries 2I into R2 of 110 kohm (tau 0.19 us at slow).
-     - The conversion rows, and a SAR-level case that converts right after a conversion at the other end of the input range. Result: conversions of 0.700, 0.410 and 0.528 V chained from the opposite DAC state read 796, 466 and 600, within +0.06 to -0.25 LSB, and the bus is within 0.015 LSB of the input at E2 (SAR converter records, typical, schematic). In the CI run named in the README the whole macro, with the RTL logic in d_cosim, reads within -0.49 to +0.41 LSB at all nine points of the convert bench. The first conversion after power-up needs the logic idle and tracking before its start edge (design note "First conversion read V_PTAT while the array still pulled it"; the datasheet, section Timing).
+     - The conversion rows, and a SAR-level case that converts right after a conversion at the other end of the input range. Result: conversions of 0.700, 0.410 and 0.528 V chained from the opposite DAC state read 796, 466 and 600, within +0.06 to -0.25 LSB, and the bus is within 0.015 LSB of the input at E2 (SAR converter records, typical, schematic). In the CI run named in the README the whole macro, with the RTL logic in d_cosim and the extracted array, reads within -0.49 to +0.62 LSB at all nine points of the convert bench. The first conversion after power-up needs the logic idle and tracking before its start edge (design note "First conversion read V_PTAT while the array still pulled it"; the datasheet, section Timing).
    * - R2
      - npn13G2's ideality rises 150 ppm/K, so the trimmed reading was 5.9 K high at 125 C and 2.3 K low at -40 C at every corner.
      - serious
@@ -29,12 +29,12 @@ Findings of the first review
      - The output leg's drain sits at V_PTAT and the branch legs' at V_BE, so a plain mirror read 0.5 to 2.7 K high at 125 C.
      - serious
      - Every leg is cascoded from one bias, and the slope is 2 LSB/K (0.70 V at 125 C) to leave room at 1.08 V.
-     - A recorded mirror-ratio run at 27 C/1.2 V, 125 C/1.08 V and -40 C/1.32 V, and temperature_error. Result: the ratio is 1.000427 at 27 C/1.2 V, 0.997219 at 125 C/1.08 V and 1.001243 at -40 C/1.32 V. After the trim this reads 1.28 K low at 125 C and 1.08 V, well over the 0.1 K that the budget gives the mirrors. A resized mirror (20 um by 5 um in four fingers) brought it to 0.22 K in a scratch operating point but is not applied yet (front-end record, typical, schematic, and the design note on the output mirror ratio).
+     - A recorded mirror-ratio run at 27 C/1.2 V, 125 C/1.08 V and -40 C/1.32 V, and temperature_error. Result: the ratio is 1.000427 at 27 C/1.2 V, 0.997219 at 125 C/1.08 V and 1.001243 at -40 C/1.32 V. After the trim this reads 1.28 K low at 125 C and 1.08 V, well over the 0.1 K that the budget gives the mirrors. That was the first cut. With the resized mirror of F5 it reads 0.13 to 0.14 K low there at the three corners (front-end record, schematic, and the design note on the output mirror ratio).
    * - R4
      - The 27 C reading is itself quantised and a trim step at code 0 is larger than at mid-range, so the residual reached 1.26 K at 125 C and the corner budget 2.2 K.
      - serious
      - 16 bipolar units, a trim of +/-5% in 0.32% steps, and both terms in the budget (1.03 K).
-     - pytest cases of the trim procedure at words 0, 16 and 31 with the reading at both edges of its LSB (tests/test_trim.py), and mismatch_trimmed. Result: the cases of tests/test_trim.py pass under `make test` (pytest, 50 cases with those of the report reader, the logic and the bench library, in the CI run named in the README). mismatch_trimmed: over 50 fixed-seed samples at typical the trimmed error stays within -1.9 to +1.6 C (same run, schematic).
+     - pytest cases of the trim procedure at words 0, 16 and 31 with the reading at both edges of its LSB (tests/test_trim.py), and mismatch_trimmed. Result: the cases of tests/test_trim.py pass under `make test` (pytest, 82 cases with those of the report reader, the logic, the bench library, the settling measure, the array weight and the kit-rule measurement, in the CI run named in the README). mismatch_trimmed: over 50 fixed-seed samples at typical the trimmed error stays within -1.9 to +2.6 C (same run, schematic).
    * - R5
      - The floating top plate was compared with vref through 100 ohm, so kickback stayed on one side (up to 7.5 LSB for an offset-sized pair), and the comparator's random offset was in no budget.
      - serious
@@ -54,17 +54,17 @@ Findings of the first review
      - An uncompensated C_p fails the DNL row only above 10.5 fF, a route over the bus adds about 3 fF, and a script that sizes the bridge from extraction cancels its own fault.
      - serious
      - The bridge value is fixed in the schematic and the layout script. The circuit fault sizes the bridge as (32 C_u + C_p)/32, and the layout fault adds at least 12 fF to the LSB-side node.
-     - The two fault entries, which come with the model and the layout. Not built yet.
+     - The two fault entries. Result for the layout fault: layout_dummy_plates joins one separation-row dummy's top plate to top_lsb (about 20.5 fF) and fails lsb_weight at -0.70, -0.65 and -0.77 LSB at typical, slow_cold and fast_hot, while the drawn array reads -0.015, +0.057 and -0.103 LSB (signoff/sar_cdac.toml in the CI run named in the README, extracted; bridge-capacitor array records). The bridge is typed at 21.81 fF in the schematic script and the layout script from the extracted C_p of 35.55 fF, and the build reads no extraction. The circuit fault comes with the model and is not built yet.
    * - R9
      - About 137 whole-macro conversions with transistor logic took 34 minutes or more on 8 cores before DRC, LVS, the flow and faults.
      - serious
      - Transistor-level logic in convert and power only, RTL logic in d_cosim with kit-cell drivers in the trim benches, and power from one conversion plus idle clocks.
-     - CPU time per conversion of both kinds and the whole CI time, recorded in the README. Result: after finding F4 the convert bench also runs the logic in d_cosim, and only the power bench keeps the gate netlist. One d_cosim conversion from the power-up takes 79 s of CPU alone, the gate-level conversion with idle clocks of the power bench 225 s, and the whole CI run 8,733 s of CPU and 19 min 27 s on 8 cores (the CI run named in the README; on 2026-12-24 the last took 28,218 s and the first 58,175 s).
+     - CPU time per conversion of both kinds and the whole CI time, recorded in the README. Result: after finding F4 the convert bench also runs the logic in d_cosim, and only the power bench keeps the gate netlist. One d_cosim conversion from the power-up takes 70 to 94 s of CPU alone with trapezoidal integration, and the whole CI run 9,968 s of CPU and 23 min 43 s on 8 cores (the CI run named in the README; the first run of 2026-12-25 took 8,733 s before the drawn array and the start-up rows, and on 2026-12-24 the last took 28,218 s and the first 58,175 s).
    * - R10
      - Output-leg mismatch at 0.29 V of headroom moved with temperature after trim, so the worst of 50 samples reached 3.6 K.
      - serious
      - Cascoded mirror devices of 100 um2 or more, and all terms in the budget (0.75 K sigma).
-     - mismatch_trimmed. Result: over 50 fixed-seed samples at typical the trimmed error stays within -1.9 to +1.6 C at -40, 27 and 125 C (CI run named in the README, schematic).
+     - mismatch_trimmed. Result: over 50 fixed-seed samples at typical the trimmed error stays within -1.9 to +2.6 C at -40, 27 and 125 C with the resized mirror (CI run named in the README, schematic).
    * - R11
      - The transistors keep about 0.6 K of non-gain error at 125 C, so a single-slope model trimmed on its own reading cannot agree within 0.5 C.
      - serious
@@ -74,17 +74,17 @@ Findings of the first review
      - Without a termination unit the input weighs 31 + 31/32 units, so the code is 0.87 LSB low at code 895.
      - minor
      - A termination unit samples and then holds at vss, and C_b = (32 C_u + C_p)/31.
-     - The conversion rows. Result: with the termination unit, SAR-level conversions of 0.700, 0.410 and 0.528 V read within +0.06 to -0.25 LSB (SAR converter records, typical, schematic). In the CI run named in the README the whole macro reads within -0.49 to +0.41 LSB at all nine points of the convert bench, and both conversion rows are met.
+     - The conversion rows and lsb_weight. Result: with the termination unit and C_b = (32 C_u + C_p)/31 from the extracted C_p, the LSB sub-array weighs within -0.10 to +0.06 LSB of 31/32 of an MSB unit at the three corners (lsb_weight, extracted), and the whole macro with the extracted array reads within -0.49 to +0.62 LSB at all nine points of the convert bench (CI run named in the README).
    * - R13
      - Each unit leaks about 80 pA to the substrate at 125 C, so the 8x node's extra units steal 0.3% of the branch current and read 0.5 K high.
      - minor
      - Dummy units on the 1x node with the same junction area.
-     - temperature_error at 125 C, fast corner. Result: over the three corners, five temperatures and three supplies the trimmed error stays within -1.9 to +0.1 C, the worst at fast_hot, 125 C and 1.08 V (CI run named in the README, schematic). The error at 125 C falls with the supply, which is the output mirror's headroom (F5), not leakage.
+     - temperature_error at 125 C, fast corner. Result: over the three corners, five temperatures and three supplies the trimmed error stays within -1.4 to +0.1 C (CI run named in the README, extracted array). At fast_hot and 125 C it is -0.4 C at 1.08 and 1.2 V and +0.1 C at 1.32 V. The drivers' pull-downs leak about 5 nA from the tracking bus at ff and 125 C, about 0.3 K low (crossing record), which is more than the bipolars' leakage.
    * - R14
      - n_F = 1.018 makes Delta V_BE rise 182 uV/K, which used up 2.9% of the downward trim.
      - minor
      - R2 designed for 182 uV/K.
-     - The untrimmed spread row's mean near zero. Result: mean -/+ 3 sigma of 50 samples at typical reads -12.18 to +13.68 C, a mean of +0.75 C (CI run named in the README, schematic).
+     - The untrimmed spread row's mean near zero. Result: mean -/+ 3 sigma of 50 samples at typical reads -15.98 to +17.72 C, a mean of +0.87 C, with the resized mirror (CI run named in the README, schematic).
    * - R15
      - cap_cmim mismatch of 0.27% a unit gives 0.34 LSB sigma of DNL at the largest transition, which the nominal DNL row cannot see.
      - minor
@@ -117,7 +117,7 @@ Findings of the second reading
      - The supply row compared whole codes, so with 0.5 C steps a shift of up to 1.9 LSB (0.95 C) could read as 0.5 C on one part and 1.0 C on another.
      - serious
      - The supply bench also reads, at each supply, the input with its fraction of an LSB from the top-plate residues before the first and the last decision (the difference scales the residue into LSB), and prints the larger of the whole-code and the fine shift. The fine reading leaves out the comparator's offset, which the whole codes carry. Until finding F4 it bisected the die temperature instead, in 12 conversions a corner.
-     - supply_sensitivity. Result: the fine readings at 1.08, 1.2 and 1.32 V are 600.03, 600.10 and 600.16 LSB at typical, 599.42, 599.45 and 599.45 at slow_cold and 598.83, 599.03 and 599.19 at fast_hot, fine shifts of at most 0.10 C. The whole codes change by one at fast_hot (598 at 1.08 V against 599), so the printed shift is -0.5 C, at the limit (CI run named in the README, schematic).
+     - supply_sensitivity. Result: the fine readings at 1.08, 1.2 and 1.32 V are 598.80, 598.89 and 598.88 LSB at typical, 600.23, 600.17 and 600.10 at slow_cold and 600.27, 600.47 and 600.53 at fast_hot, and the whole codes do not change, so the printed shift is -0.10 C at the worst, at fast_hot (CI run named in the README, extracted array).
 
 Findings of the review of the first circuit
 -------------------------------------------
@@ -136,56 +136,56 @@ The first whole circuit was reviewed from its CI runs and scratch runs, and the 
    * - F1
      - With vdd ramped in 5 us, V_PTAT swings between 0 and 0.9 V every 40 to 60 us for the whole run at typical 27 C and slow_cold -40 C; the loop overshoots into the state where neither branch conducts, and a start-up released by the op-amp's own bias lets go too early. The locked row's 100 us ramp hides it.
      - serious
-     - A start-up that senses the core's own state, with rows for a step, ramps of 1 to 100 us and a supply dip in the project's configuration, each run lasting 150 us past its ramp (P4).
-     - Not built yet: the front end starts from the 100 us ramp only (signoff/pending, supply_step_startup; design note on the supply step).
+     - A start-up that compares a 1/200 copy of a branch current, taken through the mirror and cascode gates, with a reference of its own, pulls both gates with limited currents and holds the op-amp's second stage off while active, and gives a logic-level ready. Rows for a step, ramps of 1 to 100 us and a 1 us dip to half the supply in the project's configuration, each run lasting 150 us past its ramp or dip (P4).
+     - startup_step, startup_ramp, startup_dip and the locked startup row. Result: V_PTAT settles within 36.5 us after a step, 36.1 us after ramps of 1 to 100 us, 20.4 us after the dip and 20.8 us after the locked 100 us ramp, at the three corners at -40 and 125 C, with ready high (CI run named in the README, schematic). The op-amp fault still fails the startup row at the three corners. Design notes on the start-up's release, the sense node's leakage, the timestep stop and the copy after the mirror resize.
    * - F2
      - Kit cells on a supply node behind any resistance stop ngspice at clock edges, so the gate-level macro gave no figure at typical -40 C and slow_cold 27 C.
      - serious
      - Every bench feeds vdd through 1 mohm.
-     - The conversion rows. Result: with the RTL logic behind 1 mohm, typical -40 C converts to 466 and slow_cold 27 C to 599, and all nine points read within -0.49 to +0.41 LSB (CI run named in the README, schematic). The d_cosim decks still need chgtol 1e-16 (design note "d_cosim conversions stopped at the comparator's decision"), and the power deck's gate netlist needs it too.
+     - The conversion rows. Result: with the RTL logic behind 1 mohm, typical -40 C converts to 466 and slow_cold 27 C to 600, and all nine points read within -0.49 to +0.62 LSB (CI run named in the README). The d_cosim decks still need chgtol 1e-16, now with trapezoidal integration (note on the CI run time), and the power deck's gate netlist needs chgtol too.
    * - F3
      - The trim reading passed between runs through a file beside the run folders, which a fault run or a stale folder could read.
      - serious
      - The file is gone. One run of the trimmed bench a corner converts its trim reading and then its 15 points; the supply bench converts its own trim reading.
-     - temperature_error. Result: each trimmed run prints its trim code and word and 15 errors, within -1.9 to +0.1 C over the corners (CI run named in the README, schematic).
+     - temperature_error. Result: each trimmed run prints its trim code and word and 15 errors, within -1.4 to +0.1 C over the corners (CI run named in the README, extracted array).
    * - F4
      - The CI took 28,218 s of CPU, about 4 h on 2 cores, past CI's 2 h.
      - serious
-     - The RTL logic in convert, xtrtol 7, a 1 us bound with codes checked against a 20 ns bound at three corners and three temperatures, one thread a run, no shared reading, the supply shift from the residues, `minutes` on the long benches.
-     - The whole CI run, timed with /usr/bin/time. Result: 8,733 s of CPU on 8 cores (CI run named in the README; CPU by bench in the README). The nine convert codes equal those of the 20 ns bound.
+     - The RTL logic in convert, xtrtol 7, a 1 us bound with codes checked against a 20 ns bound at three corners and three temperatures, trapezoidal integration checked the same way, one thread a run, no shared reading, the supply shift from the residues, `minutes` on the long benches.
+     - The whole CI run, timed with /usr/bin/time. Result: 9,968 s of CPU with the drawn array, the start-up rows and the crossing case added (CI run named in the README), within 10,000 s with little to spare. Trapezoidal integration read the nine convert codes of the gear decks in 70 to 94 s against 104 to 141 s.
    * - F5
      - The output mirror reads 1.28 K low at 125 C and 1.08 V, most of the worst trimmed error.
      - serious
-     - Resize the mirror for headroom and mismatch together (P1).
-     - Not applied yet (signoff/pending, output_mirror_ratio). In the CI run named in the README the trimmed reading at fast_hot and 125 C is -1.9 C at 1.08 V against -0.4 C at 1.32 V, and the stretch limit of 1 C is missed there and at slow_cold.
+     - Mirror legs of 20/5 um unit devices near weak inversion, four a branch leg and eight the output leg, in two common-centroid rows, and a cascode bias that leaves every mirror device 60 mV above saturation at 125 C and 1.08 V (P1).
+     - The mirror-ratio record and temperature_error. Result: the output mirror reads 0.13 to 0.14 K low at 125 C and 1.08 V after the trim at the three corners, against 1.28 K before, with every mirror device 61 to 80 mV above saturation (front-end record, schematic). The trimmed reading at fast_hot is within -0.4 to +0.1 C and at slow_cold within -0.4 to +0.1 C, so the stretch limit is met there; at typical a trim reading of 601 chose word 15 and the worst point is -1.4 C (CI run named in the README, extracted array). The rest of the mirror's error is the output cascodes' drain step and their drain-junction leakage (signoff/pending, output_mirror_ratio).
    * - F6
      - `make convert` took 7 to 14 minutes to print one code.
      - minor
      - Follows from F2 and F4.
-     - `make convert`. Result: code 600, 27.10 C, in 81 s on an idle machine (typical, 27 C, schematic).
+     - `make convert`. Result: code 601, 27.60 C, in 109 s of wall time and 108 s of CPU on an idle machine (typical, 27 C, with the extracted array).
    * - P1
      - At 100 um2 a device toward weak inversion, a threshold offset leaves about 0.8 K sigma at 125 C after the trim from the output leg.
      - serious
      - Mirror legs as repeated unit devices in common centroid, sized with F5, and mismatch_trimmed at 125 C at once.
-     - Not built yet, with F5.
+     - mismatch_trimmed over 50 samples at typical. Result: within -1.9 to +2.6 C, against -1.9 to +1.6 C with the first mirror, and the untrimmed 3 sigma spans -16.0 to +17.7 C (CI run named in the README, schematic).
    * - P2
      - 1 mohm alone was not shown to carry the conversions where the gate-level macro stopped.
      - serious
      - Show the RTL conversions at typical -40 C and slow_cold 27 C first.
-     - The convert bench. Result: 466 and 599, -0.04 and +0.07 LSB (CI run named in the README, schematic).
+     - The convert bench. Result: 466 and 600, -0.40 and +0.37 LSB, with trapezoidal integration (CI run named in the README).
    * - P3
      - The CPU budget counted conversions at a time per conversion not measured on an idle core, and a trimmed run a corner could pass the default 30 minutes on a slow machine.
      - serious
      - Measure one conversion on an idle core, count every run with the fault reruns, and set `minutes` on the long benches.
-     - The README's CPU table. Result: 79 s a d_cosim conversion alone; trimmed and power have 60 minutes a run.
+     - The README's CPU table. Result: 70 to 94 s a d_cosim conversion alone, 9,968 s for the whole CI; convert has 45 minutes a run, supply and power 60, trimmed 100.
    * - P4
      - A start-up run that ends shortly after the ramp can end between two collapses.
      - serious
      - Start-up runs last at least 150 us past their ramp or dip.
-     - The startup bench runs 150 us past the end of its 100 us ramp. The rows for fast ramps and the dip come with F1.
+     - Every start-up run lasts 150 us past its ramp or dip: startup, startup_step, startup_ramp and startup_dip.
    * - P5
      - A held start gives no edge after power-up or after a dip that drops the counter into idle, and a conversion across a dip ends with a code from a collapsed V_PTAT.
      - serious
      - In idle a high start begins a conversion, and a ready from the front end holds the sequence idle while the core is down.
-     - Not built yet: it comes with the new start-up (F1) and the logic bench.
+     - The front end's ready is built, a port of ptat_frontend loaded by one kit inverter inside khutor_thermo. The logic does not take it yet, and the held start comes with the logic bench (signoff/pending, ready_to_logic).
 

@@ -75,3 +75,5 @@ The drawn array, the start-up rows and the crossings add to CI, so the conversio
 | trapezoidal, chgtol 1e-16, 1 us bound | 0 to 165 us | 5,530 and 2,002 | 85 s |
 
 Trapezoidal integration was then run at the three corners and at -40, 27 and 125 C beside the gear deck. The gear decks read the codes of the CI run of 2026-12-25 (466, 600 and 795 at typical, 466, 599 and 793 at slow_cold, 466, 601 and 797 at fast_hot), which equal those of a 20 ns bound, and the trapezoidal decks read the same nine codes in 70 to 94 s of CPU against 104 to 141 s. The conversion decks now set `option method=trap` beside chgtol 1e-16. The looser chgtol and abstol were not taken, because the first is the setting that stopped a conversion before and the second loosens the charge balance of the floating top plates. The power deck keeps gear.
+
+The .ci/run of 2026-12-25 with the drawn array, the repaired front end, the start-up rows of the project's configuration and the crossing case took 9,968 s of CPU (9,903 s user, 65 s system) and 23 min 43 s on 8 cores, timed with /usr/bin/time, and ended SIGNOFF OPEN with every row that has a bench met. That is within the 10,000 s by 32 s. The levers left are conversions that share a power-up where only the supply changes (three a temperature in trimmed), fewer time points in the conversion window, and a check of abstol 1e-10 against the 20 ns reference, which cut a gear deck from 123 to 81 s of CPU in the scratch runs above.
