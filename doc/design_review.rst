@@ -24,7 +24,7 @@ Findings of the first review
      - npn13G2's ideality rises 150 ppm/K, so the trimmed reading was 5.9 K high at 125 C and 2.3 K low at -40 C at every corner.
      - serious
      - An rsil section of about 5% of R1 lifts R1's temperature coefficient 150 ppm/K above R2's. This departs from an all-rppd core.
-     - temperature_error, and a recorded core run of trimmed error against temperature with and without the rsil section. Result: with the rsil section the ideally trimmed error stays within -0.13 to +0.21 K from -40 to 125 C, and within -0.40 to +0.10 K through the product trim. Without it the error runs from -2.1 K at -40 C to +5.4 K at 125 C (front-end record, typical, schematic).
+     - temperature_error, and a recorded core run of trimmed error against temperature with and without the rsil section. Result: with the rsil section, 5.4% of R1 since the mirror of F5, the ideally trimmed error stays within -0.29 to +0.36 K from -40 to 125 C at the three corners, and within -0.40 to +0.60 C through the product trim. Without it the error runs from -2.1 K at -40 C to +5.4 K at 125 C (front-end record, typical, schematic).
    * - R3
      - The output leg's drain sits at V_PTAT and the branch legs' at V_BE, so a plain mirror read 0.5 to 2.7 K high at 125 C.
      - serious
@@ -39,7 +39,7 @@ Findings of the first review
      - The floating top plate was compared with vref through 100 ohm, so kickback stayed on one side (up to 7.5 LSB for an offset-sized pair), and the comparator's random offset was in no budget.
      - serious
      - The reference input is a matched capacitor reset to vref with the top plate, the input pair is 20 um2 or more, and the offset has a budget line.
-     - The conversion rows, and a recorded comparator-offset run over 50 mismatch samples. Result: with the first sizes the offset sigma was 2.65 mV (0.54 K at 125 C after the trim, against 0.25 K in the budget), mostly from the latch. With the input pair at 10u/4u and the latch NMOS at 2u/2u, 50 of 50 samples give 0.91 mV sigma, -1.7 to +2.0 mV, 0.20 K sigma at 125 C, and the decision at 0.1 LSB takes 99 ns (comparator records, typical, schematic).
+     - The conversion rows, and a recorded comparator-offset run over 50 mismatch samples. Result: with the first sizes the offset sigma was 2.65 mV (0.54 K at 125 C after the trim, against 0.25 K in the budget), mostly from the latch. With the input pair at 10u/4u, the latch NMOS at 2u/2u and the tail at 0.15u/20u, 50 of 50 samples give 0.94 mV sigma, -1.7 to +2.0 mV, 0.20 K sigma at 125 C, and the decision at 0.1 LSB takes 54 ns at typical and 180 ns at ff, 125 C and 1.08 V, where the 0.15u/40u tail gave no decision (comparator and crossing records, schematic).
    * - R6
      - A held start never finished, done rose and fell on one edge, code was unknown for 12 clocks after the first start, and the code register took bit 0's trial value.
      - serious
