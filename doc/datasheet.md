@@ -53,6 +53,6 @@ The trim spans +/-5% of gain in 31 steps of 0.32%. A reading whose gain error li
 
 ## Results
 
-The figures are those of the CI run recorded in the README, on the schematic netlists with estimated wire loads. No block has been drawn, so no figure is from an extracted layout.
+The figures are those of the CI run recorded in the README. The bridge-capacitor array is simulated from its extracted layout in every conversion, and the other blocks from their schematics with estimated wire loads. The drawn array is 68.11 um by 95.60 um (6,511 um2, bridge-capacitor array records).
 
 See the README's results table.

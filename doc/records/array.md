@@ -69,7 +69,7 @@ The planted fault tests/faults/layout_dummy_plates.patch joins the top plate of 
 
 ## In the whole macro
 
-With the layout named in signoff/khutor_thermo.toml, `signoff sim signoff/khutor_thermo.toml convert --corner typical --at temp=27` simulates the extracted array with the other blocks on their schematics and the wire loads outside the array. It read code 600 for V_PTAT = 0.52743 V, an error of +0.41 LSB (row conversion_typical met), in 105.8 s of user CPU and 106 s of wall time. No other corner or temperature was run with the extracted array.
+With the layout named in signoff/khutor_thermo.toml, `signoff sim signoff/khutor_thermo.toml convert --corner typical --at temp=27` simulates the extracted array with the other blocks on their schematics and the wire loads outside the array. It read code 600 for V_PTAT = 0.52743 V, an error of +0.41 LSB (row conversion_typical met), in 105.8 s of user CPU and 106 s of wall time. That run was made while the array was drawn. The .ci/run named in the README then simulated the extracted array in every conversion of convert, trimmed and supply at the three corners.
 
 ## Two kit rules measured
 
