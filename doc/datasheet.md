@@ -35,7 +35,7 @@ The LSB is 0.5 K, or 0.879 mV of V_PTAT against a 0.9 V reference. On this line,
 | E2 to E12 | bits 9 to 0, each decided on the falling clk edge and stored on the next rising edge |
 | E12 | code takes the result and done is high for one clock |
 
-The front end starts without help from a supply step or any ramp from 1 to 100 us, and recovers from a dip of the supply, and it needs up to 50 us to settle after the ramp or dip ends (37 us at most in the schematic runs of the start-up rows), so the first start edge must come at least 50 us after the ramp ends. The front end gives an internal ready level while its core runs, which the conversion logic does not use yet. The flip-flops power up in any state, and the counter reaches idle, with the array tracking V_PTAT, within 12 clocks while start is low; give those 12 clocks before the first start edge, or the first conversion can start from another DAC state and read low (finding R1 of the design review). The whole-macro benches ramp vdd and vref from zero over 100 us, start the logic idle and tracking, and give the first start edge at 151.5 us.
+The front end starts without help from a supply step or any ramp from 1 to 100 us, and recovers from a dip of the supply, and it needs up to 50 us to settle after the ramp or dip ends (36.5 us at most in the start-up rows of the CI run named in the README, schematic), so the first start edge must come at least 50 us after the ramp ends. The front end gives an internal ready level while its core runs, which the conversion logic does not use yet. The flip-flops power up in any state, and the counter reaches idle, with the array tracking V_PTAT, within 12 clocks while start is low; give those 12 clocks before the first start edge, or the first conversion can start from another DAC state and read low (finding R1 of the design review). The whole-macro benches ramp vdd and vref from zero over 100 us, start the logic idle and tracking, and give the first start edge at 151.5 us.
 
 A start still high at E12 starts the next conversion on that edge, so a held start gives one result every 12 clocks. With start held high there is no further start edge, and code holds each result until the next one. With a pulsed start, code reads 0 from each start edge until its done.
 

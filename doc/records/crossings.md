@@ -1,6 +1,6 @@
 # Crossing records
 
-Each block's shortest bench was run once at the crossings of the specification's ranges, outside CI, by `make crossings` (`signoff run benches/records/crossings.toml`) or by `signoff sim` of the same configuration one bench at a time. The configuration holds four corners of its own beside the three of the specification.
+Each block's shortest bench was run once at the crossings of the specification's ranges, outside CI, by `make crossings` (`signoff run benches/records/crossings.toml`) or by `signoff sim` of the same configuration one bench at a time. The configuration holds four corners of its own beside the three of the specification, and includes signoff/crossings.toml, the case kept in CI.
 
 | Corner | MOS | Passives and npn13G2 | Supply | Temperature |
 |---|---|---|---|---|
@@ -31,7 +31,7 @@ The comparator offset is read without mismatch, so it shows only that the latch 
 
 The first run of the comparator's benches found no decision at fast_hot_low: the output stayed at its reset value over the whole offset ramp, and the slowest decision at 0.1 LSB took 378 ns. The tail now carries about 1 uA in place of 0.5 uA (design note "Comparator without a decision at ff, 125 C and 1.08 V"), and the table above is from the mended comparator. The same case runs again whenever the crossing configuration runs, and the comparator's rows stand in it.
 
-The converter bench first stopped before its first time point at slow_cold_low and slow_mos_fast_passives, because its operating point did not converge at the slow MOS corner. The deck now ramps its supply and reference in 0.5 us and starts with uic.
+The converter bench first stopped before its first time point at slow_cold_low and slow_mos_fast_passives, because its operating point did not converge at the slow MOS corner. The deck now ramps its supply and reference in 0.5 us and starts with uic (design note "Converter bench without an operating point at the slow MOS corner").
 
 ## Not mended
 
@@ -39,4 +39,4 @@ Two settling figures miss the design plan's budget of 0.05 LSB, while every code
 
 At slow_cold_low the second conversion, which tracks 0.41 V after a result at 0.70 V in the 2 us between back-to-back conversions, reads the bus 0.084 LSB above its source. A conversion started by a single pulse tracks for far longer than 2 us, so only chained conversions at the slow and cold crossing see it.
 
-At fast_hot_low every conversion reads the bus 0.44 to 0.60 LSB below its source. This is leakage, not settling. A scratch run of the tracking bus alone at that corner read 0.53 mV below a 0.70 V source behind 110 kohm, about 5 nA, and 0.06 mV above it with the drivers' NMOS pull-downs taken out, so the stacked minimum-length pull-downs of the eleven drivers carry it. Longer pull-downs leak more in this kit (7 mV with 0.5 um), narrower ones too (0.70 mV with 0.15 um), and a third device in the stack halves it (0.29 mV). In the macro the same current leaves the output leg ahead of R2, so V_PTAT reads about 0.3 K low at 125 C in the fast corner, which the specification's fast_hot corner carries as well. Both items stand in signoff/pending.
+At fast_hot_low every conversion reads the bus 0.44 to 0.60 LSB below its source. This is leakage, not settling. A scratch run of the tracking bus alone at that corner read 0.53 mV below a 0.70 V source behind 110 kohm, about 5 nA, and 0.06 mV above it with the drivers' NMOS pull-downs taken out, so the stacked minimum-length pull-downs of the eleven drivers carry it (design note "Tracking bus reads low at ff and 125 C"). Longer pull-downs leak more in this kit (7 mV with 0.5 um), narrower ones too (0.70 mV with 0.15 um), and a third device in the stack halves it (0.29 mV). In the macro the same current leaves the output leg ahead of R2, so V_PTAT reads about 0.3 K low at 125 C in the fast corner, which the specification's fast_hot corner carries as well. Both items stand in signoff/pending.
