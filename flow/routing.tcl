@@ -1,0 +1,19 @@
+# openroad -exit flow/routing.tcl, with FLOW_RESULTS set
+
+read_db $::env(FLOW_RESULTS)/6_final.odb
+
+check_antennas
+
+# signal nets with two or more pins and no wire
+set unrouted 0
+foreach net [[ord::get_db_block] getNets] {
+    if {[$net isSpecial] || [$net getSigType] in {POWER GROUND}} {
+        continue
+    }
+    set pins [expr {[llength [$net getITerms]] + [llength [$net getBTerms]]}]
+    if {$pins >= 2 && [$net getWire] eq "NULL"} {
+        puts "unrouted: [$net getName]"
+        incr unrouted
+    }
+}
+puts "unrouted nets: $unrouted"
