@@ -79,3 +79,9 @@ crossings: setup all
 
 clean:
 	rm -rf build
+
+# conversion logic through the stock OpenROAD flow, timed at the slow and fast corners
+.PHONY: flow flow-plot
+
+flow:
+	tclsh flow/flow.tcl build/flow
