@@ -85,3 +85,8 @@ clean:
 
 flow:
 	tclsh flow/flow.tcl build/flow
+
+flow-plot: flow
+	klayout -b -r flow/layout_png.py -rd gds=build/flow/orfs/results/ihp-sg13g2/sar_logic/base/6_final.gds \
+	  -rd output=doc/plots/sar_logic_layout.png -rd size=480 > build/flow/layout_png.log 2>&1 \
+	  || { cat build/flow/layout_png.log; exit 1; }
