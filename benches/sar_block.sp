@@ -25,7 +25,8 @@ Rstart start_src start 50
 Vin vin_src 0 PWL(0 0.70 8u 0.70 8.1u 0.41 20u 0.41 20.1u 0.528)
 Rin vin_src vin 110k
 
-Xlogic vdd_logic 0 clk start cmp track cmp_clk dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
+* ready high, as a running front end gives it
+Xlogic vdd_logic 0 clk start cmp vdd_logic track cmp_clk dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done sar_logic
 Xadc vdd 0 vref vin track cmp_clk dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 cmp sar_adc
 

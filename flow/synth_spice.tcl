@@ -13,7 +13,7 @@ set json_file  $output_dir/sar_logic.json
 set spice_file $output_dir/sar_logic.spice
 
 set subckt_ports {
-    vdd vss clk start cmp track cmp_clk
+    vdd vss clk start cmp ready track cmp_clk
     dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
     code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done
 }

@@ -4,6 +4,7 @@ module sar_logic (
     input  logic       clk,
     input  logic       start,
     input  logic       cmp,
+    input  logic       ready,
     output logic       track,
     output logic       cmp_clk,
     output logic [9:0] dac,
@@ -20,23 +21,36 @@ module sar_logic (
     logic [3:0] state;
     logic [3:0] state_next;
     logic [3:0] bit_index;
+    logic       ready_meta;
+    logic       ready_sync;
     logic       start_last;
     logic       start_edge;
+    logic       launch;
     logic       trial;
     logic       store;
     logic       clk_inverted;
     logic       converting;
 
+    // ready synchroniser
+    // ready comes from the front end's start-up, which knows nothing of clk
+    always_ff @(posedge clk) begin
+        ready_meta <= ready;
+        ready_sync <= ready_meta;
+    end
+
+    // A high start in idle begins a conversion as an edge does, because a start held
+    // through power-up or a supply dip gives no edge and would stall the sequence.
     assign start_edge = start & ~start_last;
-    assign store      = state == LAST_BIT;
+    assign store      = ready_sync & (state == LAST_BIT);
+    assign launch     = ready_sync & (start_edge | (start & (state == IDLE | store)));
     assign trial      = state > LAST_SAMPLE && state < LAST_BIT;
     assign bit_index  = LAST_BIT - state;
 
     // sequence counter
     always_comb begin
-        if (start_edge || (store && start))
+        if (launch)
             state_next = SAMPLE;
-        else if (state == IDLE || store || state > LAST_BIT)
+        else if (!ready_sync || state == IDLE || store || state > LAST_BIT)
             state_next = IDLE;
         else
             state_next = state + 4'd1;
@@ -50,7 +64,7 @@ module sar_logic (
 
     // successive approximation register
     always_ff @(posedge clk) begin
-        if (start_edge || store)
+        if (!ready_sync || launch || store)
             dac <= '0;
         else if (state == LAST_SAMPLE)
             dac <= 10'b10_0000_0000;
@@ -71,7 +85,7 @@ module sar_logic (
             code <= {dac[9:1], cmp};
             done <= 1'b1;
         end else begin
-            if (start_edge)
+            if (launch)
                 code <= '0;
             done <= 1'b0;
         end

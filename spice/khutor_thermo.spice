@@ -6,10 +6,8 @@
 .subckt khutor_thermo vdd vss vref clk start trim4 trim3 trim2 trim1 trim0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done
 Xfrontend vdd vss trim4 trim3 trim2 trim1 trim0 vptat ready ptat_frontend
-* one kit inverter stands for the logic's input until the logic takes ready
-Xready ready_load ready vdd vss sg13g2_inv_1
 Xadc vdd vss vref vptat track cmp_clk dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 cmp sar_adc
-Xlogic vdd vss clk start cmp track cmp_clk dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
+Xlogic vdd vss clk start cmp ready track cmp_clk dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done sar_logic
 Xwires vdd vss vptat track cmp_clk ready khutor_thermo_wires
 .ends khutor_thermo

@@ -1,18 +1,20 @@
 * sar_logic from its RTL, run by Icarus in d_cosim, with kit cells on every pin
-.subckt sar_logic vdd vss clk start cmp track cmp_clk dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done
+.subckt sar_logic vdd vss clk start cmp ready track cmp_clk dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done
 
 * input buffers
 xbuffer_clk clk_buffered clk vdd vss sg13g2_buf_1
 xbuffer_start start_buffered start vdd vss sg13g2_buf_1
 xbuffer_cmp cmp_buffered cmp vdd vss sg13g2_buf_1
+xbuffer_ready ready_buffered ready vdd vss sg13g2_buf_1
 
 * The bridges are referred to ground, so vss must be the ground node.
-ainputs [clk_buffered start_buffered cmp_buffered] [clk_digital start_digital cmp_digital]
+ainputs [clk_buffered start_buffered cmp_buffered ready_buffered]
++ [clk_digital start_digital cmp_digital ready_digital]
 + logic_input
 .model logic_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p
 
 * rtl: one vector each way, first pin to the msb
-acore [clk_digital start_digital cmp_digital]
+acore [clk_digital start_digital cmp_digital ready_digital]
 + [track_digital cmp_clk_digital dac9_digital dac8_digital dac7_digital dac6_digital
 + dac5_digital dac4_digital dac3_digital dac2_digital dac1_digital dac0_digital
 + code9_digital code8_digital code7_digital code6_digital code5_digital code4_digital
