@@ -372,3 +372,39 @@ proc bench::raw_last_voltages {text} {
     }
     return $found
 }
+
+# compile SystemVerilog sources (relative to the project) with the kit's cell models into the
+# bench's folder, run the top module and return what it printed
+proc bench::icarus {name top sources {plusargs {}}} {
+    variable root
+    set folder [bench::setting DIR]
+    set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+    set program [file join $folder $name.vvp]
+    set log [file join $folder $name.iverilog.log]
+    set paths {}
+    foreach source $sources {
+        set path [file join $root $source]
+        if {![file isfile $path]} {
+            error "$name: no source $source"
+        }
+        lappend paths $path
+    }
+
+    # iverilog lists every specify path of the kit models that it skips, so its output
+    # goes to a log
+    if {[catch {exec iverilog -g2012 -s $top -o $program {*}$paths \
+            -l $kit/sg13g2_stdcell.v -l $kit/sg13g2_udp.v >& $log}]} {
+        error "$name: iverilog failed: [string range [bench::read_file $log] 0 2000]"
+    }
+
+    # $fatal and $stop end vvp with a non-zero status
+    if {[catch {exec vvp -n $program {*}$plusargs 2>@1} output]} {
+        error "$name: vvp failed: [string range $output end-2000 end]"
+    }
+    foreach line [split $output \n] {
+        if {[regexp {^(FATAL|ERROR|VVP error)} $line]} {
+            error "$name: $line"
+        }
+    }
+    return $output
+}

@@ -8,6 +8,7 @@ module sar_logic_tb;
     logic       clk = 1'b0;
     logic       start = 1'b0;
     logic       cmp = 1'b0;
+    logic       ready = 1'b1;
     logic       track;
     logic       cmp_clk;
     logic [9:0] dac;
@@ -58,7 +59,7 @@ module sar_logic_tb;
             code_expected = input_code;
             done_expected = 1'b1;
             edge_index = start ? 0 : -1;
-        end else if (start_edge) begin
+        end else if (start_edge || (edge_index < 0 && start)) begin
             code_expected = '0;
             edge_index = 0;
         end else if (edge_index >= 0) begin

@@ -208,4 +208,48 @@ test ideal-code "0.528 V is code 600" -body {
     bench::ideal_code 0.528
 } -result 600
 
+# Icarus runs
+
+proc icarus_case {name text args} {
+    set folder [makeDirectory $name]
+    set source [file join $folder $name.sv]
+    set handle [open $source w]
+    puts $handle $text
+    close $handle
+    set saved_dir [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) $folder
+    set status [catch {bench::icarus $name top [list $source] {*}$args} result]
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved_dir
+    removeDirectory $name
+    return -code $status $result
+}
+
+test icarus-known "a module's printed figure comes back" -body {
+    bench::value [bench::values [icarus_case known {module top; initial $display("answer = %0d", 6 * 7); endmodule}]] answer
+} -result 42
+
+test icarus-plusarg "plusargs reach the run" -body {
+    bench::value [bench::values [icarus_case plusarg {module top; int n; initial begin if (!$value$plusargs("n=%d", n)) $fatal(1, "no n"); $display("twice = %0d", 2 * n); end endmodule} {+n=-21}]] twice
+} -result -42
+
+test icarus-fatal "a run that ends in \$fatal fails" -body {
+    icarus_case fatal {module top; initial $fatal(1, "no parameter file"); endmodule}
+} -returnCodes error -match glob -result {fatal: *}
+
+test icarus-garbled "a source that does not compile fails" -body {
+    icarus_case garbled {module top; initial $display("x = 1") endmodule}
+} -returnCodes error -match glob -result {garbled: iverilog failed*}
+
+test icarus-missing "a missing source fails" -setup {
+    set saved_dir [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) [makeDirectory missing]
+} -body {
+    bench::icarus missing top {benches/no_such_bench.sv}
+} -cleanup {
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved_dir
+    removeDirectory missing
+} -returnCodes error -result {missing: no source benches/no_such_bench.sv}
+
 cleanupTests
