@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists logic layout kit-rules convert test pytest signoff crossings clean
+.PHONY: all setup netlists logic layout kit-rules convert test pytest signoff crossings record-dip clean
 
 all: netlists logic layout
 
@@ -76,6 +76,11 @@ signoff:
 crossings: setup all
 	@mkdir -p build
 	signoff run benches/records/crossings.toml -v | tee build/crossings.log
+
+# chained conversions across a supply dip, outside CI
+record-dip: setup all
+	@mkdir -p build
+	signoff sim benches/records/logic.toml conversion_dip --corner typical --out build/record_dip | tee build/record_dip.log
 
 clean:
 	rm -rf build
