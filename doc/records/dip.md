@@ -19,6 +19,6 @@ The input column is 1024 V_PTAT / V_REF averaged over the clock before the sampl
 | 5 | 193 | 205.004 | 601 | 600.97 |
 | 6 | 205 | 217.004 | 601 | 600.97 |
 
-The held start resumed the conversions by itself, and from the fourth conversion on, 14 us after the dip, every code is within 0.4 LSB of its input.
+The held start resumed the conversions by itself. From the fourth conversion on, which sampled 16 us after the dip, code + 0.5 lies within 0.53 LSB of the input, and the first conversion read 0.62 LSB, as the convert bench does at 27 C.
 
 The front end's ready did not fall. It followed the supply down to 0.59999 V and back, and stayed at the supply while V_PTAT swung between 0.10 and 1.12 V in the 15 us after the dip. The second conversion ended without done only because the bridges into d_cosim have a fixed threshold of half the nominal supply, 0.6 V, which the dipped supply sits on: the buffered clock and ready hovered at the threshold and the RTL sampled ready low. The third conversion then sampled V_PTAT while it still rang, and gave a done with code 473, 235 LSB (117 K) from its input. So this run does not show the held sequence that the design intends, and the design note on ready through a supply dip gives the cause. Only the typical corner at 27 C was run.
