@@ -4,8 +4,14 @@ source [file join [file dirname [info script]] lib bench.tcl]
 set temp 27
 set supplies {1.08 1.2 1.32}
 
-set reading [bench::convert trim_reading 16 1.2 $temp]
+# The word is trimmed from V_PTAT of a front-end power-up in place of a converted reading,
+# which saves a whole-macro conversion. The word sets the gain, and so scales the shift,
+# by no more than its own 5% range.
+set point [list $temp 1.2 16]
+set vptat [dict get [bench::frontend_points trim_point [list $point]] $point]
+set reading [bench::ideal_code $vptat]
 set word [bench::trim $reading $temp]
+puts "trim_vptat_v = $vptat"
 puts "trim_code = $reading"
 puts "trim_word = $word"
 

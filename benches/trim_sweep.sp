@@ -27,7 +27,8 @@ xdut vdd 0 trim4 trim3 trim2 trim1 trim0 vptat ready ptat_frontend
 xcs vptat cs cap_cmim w=29.44u l=29.44u
 rcs cs 0 2k
 
-.tran 0.05u 280u uic
+* the step is bounded at 0.5 us, an eighth of a code's window
+.tran 0.05u 280u 0 0.5u uic
 
 .control
 set num_threads=1
