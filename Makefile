@@ -95,3 +95,12 @@ flow-plot: flow
 	klayout -b -r flow/layout_png.py -rd gds=build/flow/orfs/results/ihp-sg13g2/sar_logic/base/6_final.gds \
 	  -rd output=doc/plots/sar_logic_layout.png -rd size=480 > build/flow/layout_png.log 2>&1 \
 	  || { cat build/flow/layout_png.log; exit 1; }
+
+# datasheet plots from the run folders of the last `signoff run` (or any given RUNS)
+RUNS ?= build/signoff/khutor_thermo
+.PHONY: plots
+plots: layout
+	python3 scripts/plots.py $(RUNS) doc/plots
+	klayout -b -r flow/layout_png.py -rd gds=build/gds/sar_cdac.gds -rd output=doc/plots/array_layout.png \
+	  -rd size=480 -rd layers=MIM,Vmim,Metal5,TopVia1,TopMetal1 > build/gds/array_png.log 2>&1 \
+	  || { cat build/gds/array_png.log; exit 1; }

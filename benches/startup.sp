@@ -25,8 +25,11 @@ bline line 0 v=1.758e-3*(temper + 273.15)
 
 .control
 set num_threads=1
-save v(vptat) v(line)
+save v(vptat) v(line) v(vdd) v(ready)
 run
+* waveform for the datasheet's plot, in the run's own folder
+set wr_singlescale
+wrdata startup_waveform.txt v(vdd) v(vptat) v(ready)
 
 let ramp = 100e-6
 let length = time[length(time) - 1] - ramp

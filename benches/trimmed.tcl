@@ -18,7 +18,7 @@ set conversions [lmap point $points {
     list [string map {- m . p} "point_${temp}_$vdd"] $word $vdd $temp
 }]
 
-foreach point $points result [bench::convert_all $conversions 5] {
+foreach point $points result [bench::convert_all $conversions] {
     lassign $point temp vdd
     set code [dict get $result code]
     puts "$temp C, $vdd V: code $code"

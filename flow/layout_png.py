@@ -13,9 +13,12 @@ view.zoom_fit()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 
-# routing layers only, so the image stays small
-keep = {"Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"}
+# routing layers only unless named, so the image stays small
+try:
+    keep = set(layers.split(","))
+except NameError:
+    keep = {"Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"}
 for layer in view.each_layer():
-    layer.visible = any(layer.name.startswith(metal) for metal in keep) and layer.name.endswith(".drawing")
+    layer.visible = layer.name.split(".")[0] in keep and layer.name.endswith(".drawing")
 
 view.save_image(output, int(size), int(size))

@@ -187,7 +187,10 @@ proc bench::convert {name word {vdd ""} {temp ""}} {
 # several conversions, each {name word vdd temp}, at most `side_by_side` at once;
 # returns a dict for each in order: code, and the top-plate residues of the first
 # and last trials
-proc bench::convert_all {conversions {side_by_side 4}} {
+# One at a time by default: signoff already runs the corners and benches side by side,
+# and ngspice runs beyond the cores only add CPU (a conversion took 95 s alone and up to
+# 135 s among 24 others on 8 cores).
+proc bench::convert_all {conversions {side_by_side 1}} {
     set results {}
     set failure ""
     for {set first 0} {$first < [llength $conversions]} {incr first $side_by_side} {
