@@ -372,3 +372,262 @@ proc bench::raw_last_voltages {text} {
     }
     return $found
 }
+
+# the array's nodes as the model names them
+namespace eval bench {
+    variable floating {top_msb top_lsb top_ref}
+    variable driven {b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt}
+}
+
+# AC run of sar_cdac as the netlist holds it, every port driven and each floating node raised
+# in turn, which gives that node's row of the capacitance matrix at the corner's own models
+proc bench::array_capacitance_body {} {
+    variable floating
+    variable driven
+    set ports [concat $floating $driven]
+    set body ""
+    foreach port $ports {
+        append body "V$port $port 0 dc 0 ac 0\n"
+    }
+    append body "Xdut $ports 0 sar_cdac\n"
+    append body ".control\n"
+    append body "set num_threads=1\n"
+    foreach node $floating {
+        append body "alter v$node acmag=1\n"
+        append body "ac lin 1 1meg 1meg\n"
+        foreach port $ports {
+            # the source takes the current that the array draws from the node
+            append body "let c_${node}__$port = -imag(i(v$port)) / (2 * pi * 1e6)\n"
+            append body "print c_${node}__$port\n"
+        }
+        append body "alter v$node acmag=0\n"
+    }
+    append body ".endc\n"
+    return $body
+}
+
+# parameter-file lines of the array from the rows that the AC run printed: a branch for every
+# pair of a floating node and another port, and each floating node's row sum to vss
+proc bench::array_capacitances {output} {
+    variable floating
+    variable driven
+    set values [bench::values $output]
+    set ports [concat $floating $driven]
+    set lines {}
+    foreach node $floating {
+        set row_sum 0.0
+        foreach port $ports {
+            set entry [bench::value $values c_${node}__$port]
+            set row_sum [expr {$row_sum + $entry}]
+            if {$port eq $node} {
+                if {$entry <= 0} {
+                    error "$node has a self capacitance of $entry F"
+                }
+                continue
+            }
+            # each pair of floating nodes is measured from both ends; the mean is kept once
+            set other [lsearch -exact $floating $port]
+            if {$other >= 0} {
+                if {$other < [lsearch -exact $floating $node]} {
+                    continue
+                }
+                set entry [expr {($entry + [bench::value $values c_${port}__$node]) / 2}]
+            }
+            set branch [expr {-$entry}]
+            # below 1 aF either way is the solver's rounding, not a capacitor
+            if {$branch < -1e-18} {
+                error "a negative capacitance of $branch F between $node and $port"
+            }
+            if {$branch > 1e-18} {
+                lappend lines [format "cap %s %s %.6e" $node $port $branch]
+            }
+        }
+        if {$row_sum < -1e-18} {
+            error "a negative capacitance of $row_sum F from $node to vss"
+        }
+        if {$row_sum > 1e-18} {
+            lappend lines [format "cap %s vss %.6e" $node $row_sum]
+        }
+    }
+    return $lines
+}
+
+proc bench::measure_array {name} {
+    return [bench::array_capacitances [bench::simulate $name [bench::deck "$name: capacitances of sar_cdac" [bench::array_capacitance_body]]]]
+}
+
+proc bench::write_file {path text} {
+    set out [open $path w]
+    puts -nonewline $out $text
+    close $out
+}
+
+# compile the real-number model with a testbench in the bench's folder; iverilog's notes on
+# the kit's specify paths go to a log that is shown only on failure
+proc bench::model_program {name top sources} {
+    variable root
+    set folder [bench::setting DIR]
+    set program [file join $folder $name.vvp]
+    set command [list iverilog -g2012 -s $top -o $program [file join $root model khutor_thermo.sv]]
+    foreach source $sources {
+        lappend command [file join $root $source]
+    }
+    set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+    lappend command -l $kit/sg13g2_stdcell.v -l $kit/sg13g2_udp.v
+    if {[catch {exec {*}$command 2>@1} message]} {
+        error "iverilog failed on $top: [string range $message end-2000 end]"
+    }
+    return $program
+}
+
+# run a compiled model; $fatal and any other failure of vvp fail the bench
+proc bench::run_model {program params args} {
+    if {[catch {exec vvp -n $program +model_params=$params {*}$args 2>@1} output]} {
+        error "the model failed: [string range $output end-2000 end]"
+    }
+    if {[regexp -line {^(FATAL|ERROR|VVP ERROR).*$} $output line]} {
+        error "the model failed: $line"
+    }
+    return $output
+}
+
+# transition levels printed as "transition CODE VOLTS", as a list for codes 1 to 1023
+proc bench::transitions {output} {
+    set levels [dict create]
+    foreach line [split $output \n] {
+        if {![string match "transition *" $line]} {
+            continue
+        }
+        if {[llength $line] != 3 || ![string is integer -strict [lindex $line 1]] || ![bench::is_number [lindex $line 2]]} {
+            error "garbled transition line '$line'"
+        }
+        lassign $line - code level
+        if {$code < 1 || $code > 1023 || [dict exists $levels $code]} {
+            error "transition $code is outside 1 to 1023 or repeated"
+        }
+        dict set levels $code $level
+    }
+    if {[dict size $levels] != 1023} {
+        error "[dict size $levels] transitions, not 1023"
+    }
+    return [lmap code [lsort -integer [dict keys $levels]] {dict get $levels $code}]
+}
+
+# DNL of each code from 1 to 1022 and INL of each transition, in LSB of the end-point line;
+# the worst DNL is the one farthest from zero, with its code
+proc bench::linearity {levels} {
+    if {[llength $levels] != 1023} {
+        error "[llength $levels] transitions, not 1023"
+    }
+    foreach level $levels {
+        if {![bench::is_number $level]} {
+            error "transition level '$level' is not a number"
+        }
+    }
+    set first [lindex $levels 0]
+    set lsb [expr {double([lindex $levels end] - $first) / 1022}]
+    if {$lsb <= 0} {
+        error "the transitions do not rise from code 1 to code 1023"
+    }
+    set dnl {}
+    set inl {}
+    set worst_dnl 0.0
+    set worst_code 1
+    set worst_inl 0.0
+    for {set k 0} {$k < 1023} {incr k} {
+        set error [expr {([lindex $levels $k] - $first) / $lsb - $k}]
+        lappend inl $error
+        if {abs($error) > abs($worst_inl)} {
+            set worst_inl $error
+        }
+        if {$k < 1022} {
+            set width [expr {([lindex $levels [expr {$k + 1}]] - [lindex $levels $k]) / $lsb - 1}]
+            lappend dnl $width
+            if {abs($width) > abs($worst_dnl)} {
+                set worst_dnl $width
+                set worst_code [expr {$k + 1}]
+            }
+        }
+    }
+    return [dict create dnl $dnl inl $inl worst_dnl $worst_dnl worst_code $worst_code worst_inl $worst_inl lsb $lsb]
+}
+
+# block run of sar_comparator: the top input rises 0.1 mV a clock from 1.6 mV below the
+# reference, both inputs behind 1 kohm onto the 0.65 pF of a top plate
+namespace eval bench {
+    variable offset_comparisons 32
+}
+
+proc bench::comparator_offset_body {vdd temp} {
+    variable offset_comparisons
+    set stop [expr {$offset_comparisons + 2}]
+    set body ".param vdd=$vdd\n"
+    append body "Vsup vdd_src 0 {vdd}\nRsup vdd_src vdd 1m\n"
+    append body "Vclk clk_src 0 PULSE(0 {vdd} 0.5u 2n 2n 0.498u 1u)\nRclk clk_src clk 50\n"
+    append body "Vtop top_src 0 PWL(0 0.8984 ${stop}u [expr {0.8984 + 1e-4 * $stop}])\n"
+    append body "Rtop top_src top 1k\nCtop top 0 0.65p\n"
+    append body "Vref ref_src 0 0.9\nRref ref_src ref 1k\nCref ref 0 0.65p\n"
+    append body "Xdut vdd 0 top ref clkc vdd cmp sar_comparator\n"
+    append body "Xclk clkc clk vdd 0 sg13g2_buf_1\n"
+    append body "Xload cmp_seen cmp vdd 0 sg13g2_buf_1\n"
+    # as in the whole-macro decks, the default charge tolerance stops some runs at clock edges
+    append body ".option chgtol=1e-16\n"
+    append body ".control\n"
+    append body "set num_threads=1\n"
+    append body "option temp=$temp\n"
+    append body "save v(top) v(cmp) v(vdd)\n"
+    append body "tran 2n ${stop}u 0 2n\n"
+    append body "meas tran supply_v find v(vdd) at=[expr {$stop - 0.1}]u\n"
+    # each decision is read 50 ns before its evaluation ends, the top input at the clock edge
+    for {set k 1} {$k <= $offset_comparisons} {incr k} {
+        append body "meas tran level_$k find v(cmp) at=[expr {$k + 0.95}]u\n"
+        append body "meas tran top_$k find v(top) at=[expr {$k + 0.5}]u\n"
+    }
+    append body ".endc\n"
+    return $body
+}
+
+# offset in volts, the top input at the first comparison that finds it above the reference
+# (cmp low) less half a step; the first comparison is left out while the output latch leaves
+# its start-up state, and a decision that turns back fails
+proc bench::comparator_offset {values} {
+    variable offset_comparisons
+    set half [expr {[bench::value $values supply_v] / 2}]
+    set flip 0
+    for {set k 2} {$k <= $offset_comparisons} {incr k} {
+        set above [expr {[bench::value $values level_$k] < $half}]
+        if {$above && !$flip} {
+            set flip $k
+        } elseif {!$above && $flip} {
+            error "the comparator turned back at comparison $k after finding the top input above at $flip"
+        }
+    }
+    if {$flip == 0 || $flip == 2} {
+        error "the offset lies beyond the ramp of the comparator's block run"
+    }
+    return [expr {[bench::value $values top_$flip] - 0.9 - 0.05e-3}]
+}
+
+proc bench::comparator_offset_deck {name vdd temp} {
+    return [bench::deck "$name: input offset of sar_comparator" [bench::comparator_offset_body $vdd $temp]]
+}
+
+# the largest difference in C between two readings of the same temperatures, each
+# {celsius transistor_code model_code}, through the product's transfer line
+proc bench::agreement {readings} {
+    if {[llength $readings] == 0} {
+        error "no readings to compare"
+    }
+    set worst 0.0
+    foreach reading $readings {
+        if {[llength $reading] != 3} {
+            error "reading '$reading' is not {celsius transistor_code model_code}"
+        }
+        lassign $reading celsius transistor model
+        set difference [expr {[bench::celsius $model] - [bench::celsius $transistor]}]
+        if {abs($difference) > abs($worst)} {
+            set worst $difference
+        }
+    }
+    return $worst
+}

@@ -1,0 +1,19 @@
+# linearity: DNL and INL of the model over all 1024 codes, with the array's capacitances
+# measured at the corner from the netlist that signoff gives (the extracted array)
+source [file join [file dirname [info script]] lib bench.tcl]
+
+set folder [bench::setting DIR]
+set capacitances [bench::measure_array linearity_array]
+
+# an offset moves every transition alike, so it is left at zero here
+set params [file join $folder linearity.params]
+bench::write_file $params "[join $capacitances \n]\noffset 0\n"
+
+set program [bench::model_program linearity linearity_tb {benches/linearity_tb.sv}]
+set result [bench::linearity [bench::transitions [bench::run_model $program $params]]]
+
+puts "lsb_v = [format %.6e [dict get $result lsb]]"
+puts "worst_code = [dict get $result worst_code]"
+puts "worst_dnl_lsb = [format %.4f [dict get $result worst_dnl]]"
+puts "dnl_lsb = [format %.4f [expr {abs([dict get $result worst_dnl])}]]"
+puts "inl_lsb = [format %.4f [expr {abs([dict get $result worst_inl])}]]"
