@@ -261,3 +261,163 @@ module sar_adc_model (
         cmp <= comparator_input() < offset;
 
 endmodule
+
+
+// V_PTAT from the front end's operating points: the slope V_PTAT / T_K is taken between the
+// nearest measured temperatures, then between the nearest measured supplies
+module ptat_frontend_model (
+    input  real        celsius,
+    input  real        vdd,
+    input  logic [4:0] trim,
+    output real        vptat
+);
+    import khutor_model_params::*;
+
+    localparam real KELVIN = 273.15;
+    localparam int MOST = 256;
+
+    real point_celsius[MOST];
+    real point_vdd[MOST];
+    int  point_word[MOST];
+    real point_volts[MOST];
+    int  points = 0;
+    bit  loaded = 1'b0;
+    string path;
+
+    initial begin
+        string text;
+        string kind;
+        int    handle;
+        int    number;
+        int    first;
+        int    second;
+        int    word;
+        real   value;
+        real   point_temp;
+        real   supply;
+
+        path = file_name();
+        handle = $fopen(path, "r");
+        if (handle == 0)
+            $fatal(1, "cannot open the parameter file %s", path);
+        number = 0;
+        while ($fgets(text, handle)) begin
+            number++;
+            read_line(path, number, text, kind, first, second, value, point_temp, supply, word);
+            if (kind == "vptat") begin
+                if (points == MOST)
+                    $fatal(1, "%s: more than %0d vptat lines", path, MOST);
+                point_celsius[points] = point_temp;
+                point_vdd[points] = supply;
+                point_word[points] = word;
+                point_volts[points] = value;
+                points++;
+            end
+        end
+        $fclose(handle);
+        loaded = 1'b1;
+    end
+
+    // slope in V/K at one supply, between the measured temperatures either side
+    function automatic real slope_at(real temp, real supply, int word);
+        int below;
+        int above;
+        real fraction;
+        below = -1;
+        above = -1;
+        for (int i = 0; i < points; i++)
+            if (point_word[i] == word && point_vdd[i] == supply) begin
+                if (point_celsius[i] <= temp && (below < 0 || point_celsius[i] > point_celsius[below]))
+                    below = i;
+                if (point_celsius[i] >= temp && (above < 0 || point_celsius[i] < point_celsius[above]))
+                    above = i;
+            end
+        if (below < 0 || above < 0)
+            $fatal(1, "%s: no V_PTAT on both sides of %g C at %g V and trim word %0d", path, temp, supply, word);
+        if (below == above)
+            return point_volts[below] / (point_celsius[below] + KELVIN);
+        fraction = (temp - point_celsius[below]) / (point_celsius[above] - point_celsius[below]);
+        return (1.0 - fraction) * point_volts[below] / (point_celsius[below] + KELVIN)
+             + fraction * point_volts[above] / (point_celsius[above] + KELVIN);
+    endfunction
+
+    function automatic real lookup(real temp, real supply, int word);
+        real low;
+        real high;
+        real fraction;
+        bit  found_low;
+        bit  found_high;
+        found_low = 1'b0;
+        found_high = 1'b0;
+        for (int i = 0; i < points; i++)
+            if (point_word[i] == word) begin
+                if (point_vdd[i] <= supply && (!found_low || point_vdd[i] > low)) begin
+                    low = point_vdd[i];
+                    found_low = 1'b1;
+                end
+                if (point_vdd[i] >= supply && (!found_high || point_vdd[i] < high)) begin
+                    high = point_vdd[i];
+                    found_high = 1'b1;
+                end
+            end
+        if (!found_low || !found_high)
+            $fatal(1, "%s: no V_PTAT on both sides of %g V at trim word %0d", path, supply, word);
+        if (low == high)
+            return slope_at(temp, low, word) * (temp + KELVIN);
+        fraction = (supply - low) / (high - low);
+        return ((1.0 - fraction) * slope_at(temp, low, word) + fraction * slope_at(temp, high, word)) * (temp + KELVIN);
+    endfunction
+
+    // an unknown trim pin leaves the front end without an output
+    always @(celsius, vdd, trim, loaded)
+        if (loaded)
+            vptat = $isunknown(trim) ? 0.0 : lookup(celsius, vdd, trim);
+
+endmodule
+
+
+// the macro: front end, converter and the conversion logic as written in RTL
+module khutor_thermo_model (
+    input  logic       clk,
+    input  logic       start,
+    input  logic [4:0] trim,
+    output logic [9:0] code,
+    output logic       done,
+    input  real        celsius,
+    input  real        vdd,
+    input  real        vref
+);
+    logic       track;
+    logic       cmp_clk;
+    logic       cmp;
+    logic [9:0] dac;
+    real        vptat;
+
+    ptat_frontend_model frontend (
+        .celsius(celsius),
+        .vdd    (vdd),
+        .trim   (trim),
+        .vptat  (vptat)
+    );
+
+    sar_adc_model adc (
+        .track  (track),
+        .cmp_clk(cmp_clk),
+        .dac    (dac),
+        .vin    (vptat),
+        .vref   (vref),
+        .cmp    (cmp)
+    );
+
+    sar_logic logic_core (
+        .clk    (clk),
+        .start  (start),
+        .cmp    (cmp),
+        .track  (track),
+        .cmp_clk(cmp_clk),
+        .dac    (dac),
+        .code   (code),
+        .done   (done)
+    );
+
+endmodule
