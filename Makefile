@@ -79,3 +79,15 @@ crossings: setup all
 
 clean:
 	rm -rf build
+
+# model DNL over cap_cmim mismatch samples of the extracted array, outside CI
+# A sample above the DNL row's limit makes signoff exit non-zero, so its status is ignored here
+# and the record script fails instead on any sample that printed no figures.
+ARRAY_MISMATCH_SAMPLES := 200
+.PHONY: record-array-mismatch
+record-array-mismatch: setup all
+	-signoff sim $(CONFIG) linearity --corner typical --samples $(ARRAY_MISMATCH_SAMPLES) -j 2 \
+	  --out build/array_mismatch > build/array_mismatch.log 2>&1
+	tclsh benches/records/array_mismatch.tcl build/array_mismatch $(ARRAY_MISMATCH_SAMPLES) \
+	  "make record-array-mismatch" > build/array-mismatch.md
+	mv build/array-mismatch.md doc/records/array-mismatch.md

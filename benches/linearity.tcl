@@ -17,3 +17,5 @@ puts "worst_code = [dict get $result worst_code]"
 puts "worst_dnl_lsb = [format %.4f [dict get $result worst_dnl]]"
 puts "dnl_lsb = [format %.4f [expr {abs([dict get $result worst_dnl])}]]"
 puts "inl_lsb = [format %.4f [expr {abs([dict get $result worst_inl])}]]"
+# code 511 is the widest-ranging transition, b9 against all the rest
+puts "dnl_511_lsb = [format %.4f [lindex [dict get $result dnl] 510]]"

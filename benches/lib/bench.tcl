@@ -631,3 +631,30 @@ proc bench::agreement {readings} {
     }
     return $worst
 }
+
+# mean, sample sigma (n - 1), the value farthest from zero and the share of magnitudes above
+# a limit
+proc bench::statistics {numbers limit} {
+    if {[llength $numbers] < 2} {
+        error "[llength $numbers] values are too few for a sigma"
+    }
+    set sum 0.0
+    set above 0
+    foreach number $numbers {
+        if {![bench::is_number $number]} {
+            error "'$number' is not a number"
+        }
+        set sum [expr {$sum + $number}]
+        if {abs($number) > $limit} {
+            incr above
+        }
+    }
+    set count [llength $numbers]
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach number $numbers {
+        set squares [expr {$squares + ($number - $mean) ** 2}]
+    }
+    return [dict create count $count mean $mean sigma [expr {sqrt($squares / ($count - 1))}] \
+        worst [bench::worst $numbers] share_above [expr {double($above) / $count}]]
+}

@@ -152,4 +152,125 @@ test model-no-plusarg "no parameter file named fails" -body {
     set output
 } -match glob -result {*no parameter file*}
 
+# capacitance matrix of the array
+
+test array-known "an AC run of a known array gives its branches, each pair of floating nodes once" -body {
+    set netlist ".subckt sar_cdac top_msb top_lsb top_ref b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bt vss
+C9 top_msb b9 320f
+C5 top_msb b5 20f
+Cbridge top_lsb top_msb 21.81f
+Cparasitic top_lsb vss 35.55f
+C0 top_lsb b0 20f
+Ckick top_msb top_ref 10f
+Creference top_ref vss 640f
+.ends sar_cdac
+"
+    in_folder array_known {
+        set output [bench::simulate known "* known array\n$netlist[bench::array_capacitance_body].end\n"]
+    }
+    bench::array_capacitances $output
+} -result {{cap top_msb top_lsb 2.181000e-14} {cap top_msb top_ref 1.000000e-14} {cap top_msb b9 3.200000e-13} {cap top_msb b5 2.000000e-14} {cap top_lsb b0 2.000000e-14} {cap top_lsb vss 3.555000e-14} {cap top_ref vss 6.400000e-13}}
+
+proc array_output {changes} {
+    set ports [concat $bench::floating $bench::driven]
+    set text ""
+    foreach node $bench::floating {
+        foreach port $ports {
+            set value [expr {$port eq $node ? 1e-13 : 0.0}]
+            if {[dict exists $changes c_${node}__$port]} {
+                set value [dict get $changes c_${node}__$port]
+            }
+            if {$value ne "drop"} {
+                append text "c_${node}__$port = $value\n"
+            }
+        }
+    }
+    return $text
+}
+
+test array-missing "a row entry that was not printed fails" -body {
+    bench::array_capacitances [array_output {c_top_ref__bt drop}]
+} -returnCodes error -result {no value printed for c_top_ref__bt}
+
+test array-negative "a negative branch fails" -body {
+    bench::array_capacitances [array_output {c_top_lsb__b3 1e-15}]
+} -returnCodes error -match glob -result {a negative capacitance of -1e-15 F between top_lsb and b3}
+
+test array-self "a floating node with no self capacitance fails" -body {
+    bench::array_capacitances [array_output {c_top_ref__top_ref 0.0}]
+} -returnCodes error -match glob -result {top_ref has a self capacitance*}
+
+# comparator offset from its block run
+
+proc offset_values {flip {back 0}} {
+    set values [dict create supply_v 1.2]
+    for {set k 1} {$k <= $bench::offset_comparisons} {incr k} {
+        set low [expr {$k >= $flip && $flip > 0 && $k != $back}]
+        dict set values level_$k [expr {$low ? 0.0 : 1.2}]
+        dict set values top_$k [expr {0.8984 + 1e-4 * ($k + 0.5)}]
+    }
+    return $values
+}
+
+test offset-below "a flip at comparison 10 reads -0.6 mV" -body {
+    format %.4f [expr {1000 * [bench::comparator_offset [offset_values 10]]}]
+} -result -0.6000
+
+test offset-above "a flip at comparison 25 reads +0.9 mV" -body {
+    format %.4f [expr {1000 * [bench::comparator_offset [offset_values 25]]}]
+} -result 0.9000
+
+test offset-none "no flip within the ramp fails" -body {
+    bench::comparator_offset [offset_values 0]
+} -returnCodes error -match glob -result {the offset lies beyond the ramp*}
+
+test offset-back "a decision that turns back fails" -body {
+    bench::comparator_offset [offset_values 10 14]
+} -returnCodes error -match glob -result {the comparator turned back at comparison 14*}
+
+test offset-missing "a missing decision fails" -body {
+    bench::comparator_offset [dict remove [offset_values 10] level_7]
+} -returnCodes error -result {no value printed for level_7}
+
+# agreement in C
+
+test agreement-known "codes 600 and 601 are 0.5 C apart" -body {
+    bench::agreement {{27 600 601}}
+} -result 0.5
+
+test agreement-both-orders "the largest difference, first or last" -body {
+    list [bench::agreement {{-40 466 467} {125 796 794}}] [bench::agreement {{125 796 794} {-40 466 467}}]
+} -result {-1.0 -1.0}
+
+test agreement-empty "no readings fail" -body {
+    bench::agreement {}
+} -returnCodes error -result {no readings to compare}
+
+test agreement-garbled "a reading without a model code fails" -body {
+    bench::agreement {{-40 466}}
+} -returnCodes error -match glob -result {reading '-40 466' is not*}
+
+test agreement-garbled-code "a code that is no number fails" -body {
+    bench::agreement {{-40 466 abc}}
+} -returnCodes error -match glob -result {khutor_trim celsius abc*}
+
+# statistics of a record
+
+test statistics-known "mean, sigma, worst and the share above a limit" -body {
+    set result [bench::statistics {0.2 0.4 0.6 -0.8} 0.5]
+    list [format %.3f [dict get $result mean]] [format %.4f [dict get $result sigma]] [dict get $result worst] [dict get $result share_above]
+} -result {0.100 0.6218 -0.8 0.5}
+
+test statistics-both-orders "the worst in either order" -body {
+    list [dict get [bench::statistics {0.7 -0.3 0.1} 0.5] worst] [dict get [bench::statistics {0.1 -0.3 0.7} 0.5] worst]
+} -result {0.7 0.7}
+
+test statistics-one "one value has no sigma" -body {
+    bench::statistics {0.3} 0.5
+} -returnCodes error -result {1 values are too few for a sigma}
+
+test statistics-garbled "a value that is no number fails" -body {
+    bench::statistics {0.3 x 0.2} 0.5
+} -returnCodes error -result {'x' is not a number}
+
 cleanupTests
