@@ -31,6 +31,14 @@ set signed_stats [bench::statistics $worst 0.5]
 set middle_stats [bench::statistics $middle 0.5]
 set inl_stats [bench::statistics $inl 0.5]
 
+# a DNL of -1 LSB is a missing code
+set missing 0
+foreach value $worst {
+    if {$value <= -0.999} {
+        incr missing
+    }
+}
+
 # where the worst code falls
 set at_511 0
 set at_group 0
@@ -63,21 +71,22 @@ The record is made by `$command`, outside CI. signoff extracts the drawn array, 
 
 ## Results
 
-| Quantity | Value (LSB) |
+| Quantity | Value |
 |---|---|
-| Worst DNL of the nominal array | [figure [bench::value $nominal worst_dnl_lsb]] at code [bench::value $nominal worst_code] |
-| Mean of the worst \|DNL\| over $samples samples | [figure [dict get $worst_stats mean]] |
-| Sigma of the worst \|DNL\| | [figure [dict get $worst_stats sigma]] |
-| Largest worst \|DNL\| | [figure [dict get $worst_stats worst]] |
-| Samples with a worst \|DNL\| above 0.5 LSB | [expr {round([dict get $worst_stats share_above] * $samples)}] of $samples ([format %.1f [expr {100 * [dict get $worst_stats share_above]}]]%) |
-| DNL of code 511, mean | [figure [dict get $middle_stats mean]] |
-| DNL of code 511, sigma | [figure [dict get $middle_stats sigma]] |
-| Worst \|INL\|, mean | [figure [dict get $inl_stats mean]] |
-| Worst \|INL\|, largest | [figure [dict get $inl_stats worst]] |
+| Worst DNL of the nominal array (LSB) | [figure [bench::value $nominal worst_dnl_lsb]] at code [bench::value $nominal worst_code] |
+| Mean of the worst DNL magnitude over $samples samples (LSB) | [figure [dict get $worst_stats mean]] |
+| Sigma of the worst DNL magnitude (LSB) | [figure [dict get $worst_stats sigma]] |
+| Largest worst DNL magnitude (LSB) | [figure [dict get $worst_stats worst]] |
+| Samples whose worst DNL magnitude exceeds 0.5 LSB | [expr {round([dict get $worst_stats share_above] * $samples)}] of $samples ([format %.1f [expr {100 * [dict get $worst_stats share_above]}]]%) |
+| Samples with a missing code (DNL of -1 LSB) | $missing of $samples |
+| DNL of code 511, mean (LSB) | [figure [dict get $middle_stats mean]] |
+| DNL of code 511, sigma (LSB) | [figure [dict get $middle_stats sigma]] |
+| Worst INL magnitude, mean (LSB) | [figure [dict get $inl_stats mean]] |
+| Worst INL magnitude, largest (LSB) | [figure [dict get $inl_stats worst]] |
 
 Sigma is the sample standard deviation with n - 1. The worst DNL fell on code 511 (the b9 transition) in $at_511 samples, and on the last code of another group of 32 in $at_group.
 
-| Worst \|DNL\| (LSB) | Samples |
+| Worst DNL magnitude (LSB) | Samples |
 |---|---|"
 set low 0.0
 foreach count $bins {
