@@ -48,14 +48,34 @@ Each worst code is the last code of a group of 32. The step is larger than the 0
 
 benches/agreement.tcl converts the trim reading at 27 C and 1.2 V with the whole macro on transistors (the extracted array, the RTL logic in d_cosim), takes the trim word from the product's trim procedure, and converts at -40, 0, 40, 85 and 125 C and 1.2 V with that word. The model takes V_PTAT at the same five points and word from power-ups of the front end alone, the capacitances from the same AC run of the extracted array, and the comparator offset from a block run of sar_comparator at 27 C and 1.2 V (a ramp of 0.1 mV a clock on both inputs' 0.65 pF, read to 0.1 mV). Both codes are read through the product's transfer line.
 
-The figures below are from `signoff sim signoff/khutor_thermo.toml agreement --corner typical`. Trim reading 601, trim word 15, comparator offset 0.000 mV.
+The figures below are from `signoff sim signoff/khutor_thermo.toml agreement --corner CORNER`, transistors with the extracted array and the model with the same array. The comparator's block run read an offset of 0.000 mV at every corner (within its 0.05 mV resolution).
 
-| Temperature (C) | V_PTAT, front end alone (V) | Transistors | Model | Difference (C) |
+| Corner | Trim reading | Trim word | delta_c (C) | CPU, user and system (s) | Wall time |
+|---|---|---|---|---|---|
+| typical | 601 | 15 | 0.5 | 737 | 8 min 9 s |
+| slow_cold | 600 | 16 | 0.0 | 740 | 8 min 29 s |
+| fast_hot | 602 | 15 | 0.5 | 674 | 7 min 43 s |
+
+| Temperature (C) | Corner | V_PTAT, front end alone (V) | Transistors | Model |
 |---|---|---|---|---|
-| -40 | 0.40888 | 465 | 465 | 0.0 |
-| 0 | 0.47892 | 545 | 544 | -0.5 |
-| 40 | 0.54898 | 624 | 624 | 0.0 |
-| 85 | 0.62787 | 714 | 714 | 0.0 |
-| 125 | 0.69801 | 794 | 794 | 0.0 |
+| -40 | typical | 0.40888 | 465 | 465 |
+| 0 | typical | 0.47892 | 545 | 544 |
+| 40 | typical | 0.54898 | 624 | 624 |
+| 85 | typical | 0.62787 | 714 | 714 |
+| 125 | typical | 0.69801 | 794 | 794 |
+| -40 | slow_cold | 0.41008 | 466 | 466 |
+| 0 | slow_cold | 0.48015 | 546 | 546 |
+| 40 | slow_cold | 0.55021 | 626 | 626 |
+| 85 | slow_cold | 0.62906 | 715 | 715 |
+| 125 | slow_cold | 0.69914 | 795 | 795 |
+| -40 | fast_hot | 0.40943 | 465 | 465 |
+| 0 | fast_hot | 0.47981 | 546 | 545 |
+| 40 | fast_hot | 0.55026 | 626 | 626 |
+| 85 | fast_hot | 0.62964 | 715 | 716 |
+| 125 | fast_hot | 0.70022 | 795 | 796 |
 
-delta_c is 0.5 C, at the limit of the specification's 0.5 C. One code is the smallest difference two readings can have, and at 0 C the front end's V_PTAT lies 0.9 LSB above the transition into code 545 (1024 x 0.47892 / 0.9 = 544.9), so a shift of 0.1 LSB in the macro's own conversion decides that reading. The run took 733 s of user and 4 s of system CPU in 8 min 9 s of wall time, nearly all of it in the six whole-macro conversions.
+At typical and fast_hot delta_c is 0.5 C, at the limit of the specification's 0.5 C. One code is the smallest difference two readings can have, and at 0 C the front end's V_PTAT lies 0.9 LSB above the transition into code 544 (1024 x 0.47892 / 0.9 = 544.9), so a shift of 0.1 LSB in the macro's own conversion decides that reading. At fast_hot the transistors read one code below the model at 85 and 125 C, the side to which the drivers' leakage from the tracking bus pulls them at ff and 125 C (crossing records), and the model has no leakage. Nearly all of the CPU goes to the six whole-macro conversions.
+
+## Not run
+
+The mismatch record ("Array mismatch record") sampled the typical corner only. No bench or test drives the model's V_PTAT between two measured supplies. The tests cover its interpolation between temperatures and its failure at a trim word or temperature outside the table. The comparator's offset enters the model at 27 C and 1.2 V only.
