@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all setup netlists logic layout kit-rules convert test pytest signoff crossings clean
+.PHONY: all setup netlists logic layout kit-rules convert test pytest signoff crossings record-dip clean
 
 all: netlists logic layout
 
@@ -77,8 +77,24 @@ crossings: setup all
 	@mkdir -p build
 	signoff run benches/records/crossings.toml -v | tee build/crossings.log
 
+# chained conversions across a supply dip, outside CI
+record-dip: setup all
+	@mkdir -p build
+	signoff sim benches/records/logic.toml conversion_dip --corner typical --out build/record_dip | tee build/record_dip.log
+
 clean:
 	rm -rf build
+
+# conversion logic through the stock OpenROAD flow, timed at the slow and fast corners
+.PHONY: flow flow-plot
+
+flow:
+	tclsh flow/flow.tcl build/flow
+
+flow-plot: flow
+	klayout -b -r flow/layout_png.py -rd gds=build/flow/orfs/results/ihp-sg13g2/sar_logic/base/6_final.gds \
+	  -rd output=doc/plots/sar_logic_layout.png -rd size=480 > build/flow/layout_png.log 2>&1 \
+	  || { cat build/flow/layout_png.log; exit 1; }
 
 # model DNL over cap_cmim mismatch samples of the extracted array, outside CI
 # A sample above the DNL row's limit makes signoff exit non-zero, so its status is ignored here

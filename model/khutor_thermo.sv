@@ -409,10 +409,12 @@ module khutor_thermo_model (
         .cmp    (cmp)
     );
 
+    // the front end's start-up is not modelled, so ready stays high as with the core running
     sar_logic logic_core (
         .clk    (clk),
         .start  (start),
         .cmp    (cmp),
+        .ready  (1'b1),
         .track  (track),
         .cmp_clk(cmp_clk),
         .dac    (dac),
