@@ -6,14 +6,20 @@ set folder [bench::setting DIR]
 set temperatures {-40 0 40 85 125}
 
 # trim reading beside the comparator's block run
+# The reading is the ideal code of V_PTAT from a front-end power-up, which saves a
+# whole-macro conversion. The model applies whatever word the transistors are given, so the
+# comparison does not depend on how the word was found.
 set offset_job [bench::launch agreement_offset [bench::comparator_offset_deck agreement_offset 1.2 27]]
-set failed [catch {bench::convert trim_reading 16 1.2 27} reading]
+set point {27 1.2 16}
+set failed [catch {dict get [bench::frontend_points trim_point [list $point]] $point} vptat]
 set offset_output [bench::finish $offset_job]
 if {$failed} {
-    error $reading
+    error $vptat
 }
 set offset [bench::comparator_offset [bench::values $offset_output]]
+set reading [bench::ideal_code $vptat]
 set word [bench::trim $reading 27]
+puts "trim_vptat_v = $vptat"
 puts "trim_code = $reading"
 puts "trim_word = $word"
 puts "offset_mv = [format %.3f [expr {1000 * $offset}]]"
@@ -22,7 +28,7 @@ puts "offset_mv = [format %.3f [expr {1000 * $offset}]]"
 set conversions [lmap temp $temperatures {
     list [string map {- m} "point_$temp"] $word 1.2 $temp
 }]
-set transistor_codes [lmap result [bench::convert_all $conversions 2] {dict get $result code}]
+set transistor_codes [lmap result [bench::convert_all $conversions] {dict get $result code}]
 
 # model parameters: the array at the corner, the offset, and V_PTAT at the chosen word
 set lines [bench::measure_array agreement_array]

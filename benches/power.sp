@@ -18,9 +18,13 @@ Xdut vdd 0 vref clk start trim4 trim3 trim2 trim1 trim0
 set num_threads=1
 * the gate netlist stops at a clock edge with the default charge tolerance, even behind 1 mohm
 option chgtol=1e-16
+* Trapezoidal with a 0.5 us bound and 200 iterations a step: once the logic took ready, gear
+* with a 1 us bound stopped at 163.5 us, and trapezoidal with it at 152 us (note on the
+* power deck's stop).
+option method=trap itl4=200
 * only what the measures read is kept: with every vector a gate-level run grew past 1.1 GB
 save v(vdd_src) v(vref_src) i(vsup) i(vref)
-tran 5n 170u 0 1u uic
+tran 5n 170u 0 0.5u uic
 
 * power drawn from the supply and reference sources
 let supply_w = -v(vdd_src) * i(vsup) - v(vref_src) * i(vref)

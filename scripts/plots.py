@@ -94,8 +94,8 @@ def plot_mismatch(runs, folder):
 # the model's DNL and INL with the extracted array
 def linearity_table(text):
     rows = list(csv.DictReader(text.splitlines()))
-    if len(rows) != 1024 or not {"code", "dnl_lsb", "inl_lsb"} <= set(rows[0]):
-        raise SystemExit("plots: the linearity table does not hold code, dnl_lsb and inl_lsb for 1024 codes")
+    if len(rows) != 1022 or not {"code", "dnl_lsb", "inl_lsb"} <= set(rows[0]):
+        raise SystemExit("plots: the linearity table does not hold code, dnl_lsb and inl_lsb for codes 1 to 1022")
     return [(int(row["code"]), float(row["dnl_lsb"]), float(row["inl_lsb"])) for row in rows]
 
 
