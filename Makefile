@@ -1,6 +1,7 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 export PYTHONPATH := $(CURDIR)/python

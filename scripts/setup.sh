@@ -3,7 +3,7 @@
 set -euo pipefail
 
 missing=()
-for tool in ngspice xschem yosys iverilog vvp signoff make; do
+for tool in ngspice xschem yosys iverilog vvp openroad klayout signoff make; do
     command -v "$tool" >/dev/null || missing+=("$tool")
 done
 if [ ${#missing[@]} -gt 0 ]; then
@@ -11,6 +11,7 @@ if [ ${#missing[@]} -gt 0 ]; then
     exit 1
 fi
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: no ihp-sg13g2 under ${PDK_ROOT:-/opt/pdk}" >&2; exit 1; }
+[ -f "${FLOW_HOME:-/opt/orfs/flow}/platforms/ihp-sg13g2/config.mk" ] || { echo "setup: no OpenROAD-flow-scripts with the ihp-sg13g2 platform under ${FLOW_HOME:-/opt/orfs/flow}" >&2; exit 1; }
 
 if ! command -v tclsh >/dev/null; then
     apt-get update -qq
