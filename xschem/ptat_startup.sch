@@ -238,8 +238,8 @@ C {lab_pin.sym} 900 500 0 0 {name=l67 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 1300 500 0 1 {name=l68 sig_type=std_logic lab=running}
 T {ready is running delayed by the time the copy current takes to discharge dly, and falls at once when running falls or the supply dips.} 1700 -700 0 0 0.25 0.25 {}
 T {held keeps the supply's level through a dip, and drop resets dly while vdd sits a threshold below it.} 1700 -680 0 0 0.25 0.25 {}
-T {MH 0.15/50 um ties held to vdd while drop is low, and is weak enough} 1700 -540 0 0 0.25 0.25 {}
-T {that held loses under 50 mV before drop turns it off. Its well sits on held.} 1700 -520 0 0 0.25 0.25 {}
+T {MH 0.15/50 um ties held to vdd while drop is low. It is long, so held stays well above} 1700 -540 0 0 0.25 0.25 {}
+T {the dipped supply until drop turns it off. Its well sits on held.} 1700 -520 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=MH l=50u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -300 0 1 {name=l73 sig_type=std_logic lab=held}
 N 1820 -330 1820 -360 {}
@@ -250,7 +250,7 @@ N 1820 -270 1820 -240 {lab=held}
 N 1760 -240 1820 -240 {lab=held}
 C {lab_pin.sym} 1760 -240 0 0 {name=l70 sig_type=std_logic lab=held}
 N 1820 -240 1940 -240 {lab=held}
-T {CH 12/12 um, 0.2 pF} 1960 -200 0 0 0.25 0.25 {}
+T {CH 12/12 um, 0.2 pF, holds held through a 1 us dip} 1960 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1940 -180 0 0 {name=CH model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 N 1940 -240 1940 -210 {lab=held}
 N 1940 -150 1940 -120 {}
@@ -362,36 +362,36 @@ N 2640 500 2800 500 {lab=dly}
 N 2800 500 2960 500 {lab=dly}
 N 2960 500 3040 500 {lab=dly}
 C {lab_pin.sym} 2520 500 0 0 {name=l110 sig_type=std_logic lab=dly}
-T {CD 14/14 um, 0.29 pF to vdd, so that dly keeps its level} 2560 300 0 0 0.25 0.25 {}
-T {against the supply through a dip: 20 to 40 us over the corners} 2560 320 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 2640 440 0 0 {name=CD model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+T {CD 12/12 um, 0.21 pF: ready 17 to 31 us after a dip over the corners.} 2440 240 0 0 0.25 0.25 {}
+T {It hangs on vdd, so dly keeps its level against the supply through a dip.} 2440 260 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 2640 440 0 0 {name=CD model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 N 2640 500 2640 470 {lab=dly}
 N 2640 410 2640 380 {}
 C {lab_pin.sym} 2640 380 0 0 {name=l111 sig_type=std_logic lab=vdd}
-T {MPRA 0.3/1 um resets dly while running is low, MPRB 1/0.5 um} 2700 700 0 0 0.25 0.25 {}
-T {while drop is high. PMOS leak far less than the copy at 125 C.} 2700 720 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2780 600 0 0 {name=MPRA l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2800 600 0 1 {name=l112 sig_type=std_logic lab=vdd}
-N 2800 570 2800 500 {lab=dly}
-N 2800 630 2800 660 {}
-C {lab_pin.sym} 2800 660 0 0 {name=l113 sig_type=std_logic lab=vdd}
-N 2760 600 2740 600 {}
-C {lab_pin.sym} 2740 600 0 0 {name=l114 sig_type=std_logic lab=running}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2940 600 0 0 {name=MPRB l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2960 600 0 1 {name=l115 sig_type=std_logic lab=vdd}
-N 2960 570 2960 500 {lab=dly}
-N 2960 630 2960 660 {}
-C {lab_pin.sym} 2960 660 0 0 {name=l116 sig_type=std_logic lab=vdd}
-N 2920 600 2900 600 {}
-C {lab_pin.sym} 2900 600 0 0 {name=l117 sig_type=std_logic lab=dropb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 450 0 0 {name=MI3P l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPRA 0.3/1 um resets dly while running is low, MPRB 1/0.5 um} 2700 140 0 0 0.25 0.25 {}
+T {while drop is high. PMOS leak far less than the copy at 125 C.} 2700 160 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2780 400 0 0 {name=MPRA l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2800 400 0 1 {name=l112 sig_type=std_logic lab=vdd}
+N 2800 430 2800 500 {lab=dly}
+N 2800 370 2800 340 {}
+C {lab_pin.sym} 2800 340 0 0 {name=l113 sig_type=std_logic lab=vdd}
+N 2760 400 2740 400 {}
+C {lab_pin.sym} 2740 400 0 0 {name=l114 sig_type=std_logic lab=running}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 400 0 0 {name=MPRB l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2960 400 0 1 {name=l115 sig_type=std_logic lab=vdd}
+N 2960 430 2960 500 {lab=dly}
+N 2960 370 2960 340 {}
+C {lab_pin.sym} 2960 340 0 0 {name=l116 sig_type=std_logic lab=vdd}
+N 2920 400 2900 400 {}
+C {lab_pin.sym} 2900 400 0 0 {name=l117 sig_type=std_logic lab=dropb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 450 0 0 {name=MTL l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3120 450 0 1 {name=l140 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 550 0 0 {name=MI3N l=4u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 550 0 0 {name=MT l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 550 0 1 {name=l141 sig_type=std_logic lab=vss}
-N 3040 450 3040 500 {lab=dly}
 N 3040 500 3040 550 {lab=dly}
-N 3040 450 3080 450 {lab=dly}
 N 3040 550 3080 550 {lab=dly}
+N 3080 450 3060 450 {}
+C {lab_pin.sym} 3060 450 0 0 {name=l129 sig_type=std_logic lab=vss}
 N 3120 420 3120 390 {}
 C {lab_pin.sym} 3120 390 0 0 {name=l142 sig_type=std_logic lab=vdd}
 N 3120 580 3120 610 {}
@@ -432,4 +432,5 @@ N 3440 500 3560 500 {lab=ready}
 C {lab_pin.sym} 3180 500 0 1 {name=l170 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 3340 500 0 1 {name=l171 sig_type=std_logic lab=n4}
 C {opin.sym} 3560 500 0 0 {name=p6 lab=ready}
-T {INV3 0.3/4 um both, whose threshold ends the delay, then INV4 and INV5 0.5/1 um} 3000 660 0 0 0.25 0.25 {}
+T {MT 0.5/1 um against MTL 0.15/10 um: n3 rises once dly falls to about the NMOS threshold, which is higher} 3000 660 0 0 0.25 0.25 {}
+T {when cold and so shortens the delay where the copy current is low. INV4 and INV5 0.5/1 um.} 3000 680 0 0 0.25 0.25 {}
