@@ -20,7 +20,7 @@ Ready rises at least 4.2 us after V_PTAT has settled, the least margin being at 
 
 ## Conversions on the whole macro
 
-The record is made by `make record-dip`, which runs `signoff sim benches/records/logic.toml conversion_dip --corner typical` (27 C, 1.2 V, trim word 16). The supply rises along the specification's 100 us ramp behind 1 mohm, the clock starts at 150 us, and start is high from 149.5 us to the end, so each result chains the next conversion. The supply dips to half (0.6 V) from 166.2 to 167.21 us with 10 ns edges, during the trials of the second conversion (E0 = 162 us). The run lasts to 225 us and took 532 s of CPU on one thread. Because ready holds the sequence after the dip, fewer than six conversions give a done, and the bench lists done_time as a measure that may fail.
+The record is made by `make record-dip`, which runs `signoff sim benches/records/logic.toml conversion_dip --corner typical` (27 C, 1.2 V, trim word 16). The supply rises along the specification's 100 us ramp behind 1 mohm, the clock starts at 150 us, and start is high from 149.5 us to the end, so each result chains the next conversion. The supply dips to half (0.6 V) from 166.2 to 167.21 us with 10 ns edges, during the trials of the second conversion (E0 = 162 us). The run lasts to 225 us and took 517 s of CPU on one thread, with the build. Because ready holds the sequence after the dip, fewer than six conversions give a done, and the bench lists done_time as a measure that may fail.
 
 The input column is 1024 V_PTAT / V_REF averaged over the clock before the sample ends (E1 to E2 of that conversion).
 
@@ -28,7 +28,7 @@ The input column is 1024 V_PTAT / V_REF averaged over the clock before the sampl
 |---|---|---|---|---|
 | 1 | 150 | 162.004 | 601 | 600.88 |
 | 2, across the dip | 162 | none | | |
-| 3 | 195 | 207.004 | 601 | 600.89 |
+| 3 | 195 | 207.004 | 601 | 600.88 |
 | 4 | 207 | 219.004 | 601 | 600.97 |
 
-Ready fell during the dip (0.1 uV at its lowest) and stayed low until READY_RISE us, so the conversion across the dip ended without done and the sequence stayed idle while V_PTAT rang. The held start then resumed the conversions by itself. The first conversion after the dip read the same code as the one before it, and every code + 0.5 lies within 0.62 LSB of its input, as the convert bench gives at 27 C. Only the typical corner at 27 C was run.
+Ready fell below 0.3 V at 166.27 us, 70 ns into the dip, and rose through 0.6 V at 192.21 us, 25.0 us after the dip ended (read again from the run's raw file). So the conversion across the dip ended without done and the sequence stayed idle while V_PTAT rang. The held start then resumed the conversions by itself. The first conversion after the dip read the same code as the one before it, and every code + 0.5 lies within 0.62 LSB of its input, as the convert bench gives at 27 C. Only the typical corner at 27 C was run.
