@@ -1,5 +1,4 @@
 * ptat front end: core, op-amp, start-up and trim
-* ready rises a delay after the start-up releases, which V_PTAT needs to settle, and falls on a supply dip
 
 .subckt ptat_frontend vdd vss trim4 trim3 trim2 trim1 trim0 vptat ready
 xcore vdd vss vg vcp va vb vptat nbias ptat_core

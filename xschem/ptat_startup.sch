@@ -9,6 +9,7 @@ C {iopin.sym} -400 -160 0 0 {name=p2 lab=vss}
 C {ipin.sym} -60 -100 0 0 {name=p3 lab=vg}
 C {ipin.sym} -160 400 0 0 {name=p4 lab=vcp}
 C {iopin.sym} 1300 380 0 0 {name=p5 lab=o1}
+C {opin.sym} 1300 500 0 0 {name=p6 lab=ready}
 T {A copy of a branch current, taken through vg and vcp like every mirror leg, is compared with a reference of its own,} -420 -400 0 0 0.25 0.25 {}
 T {so the start-up sees the core itself and not the op-amp bias. While kick is high it pulls vg and vcp with limited currents} -420 -380 0 0 0.25 0.25 {}
 T {and holds the op-amp second stage off through o1, so the loop leaves start-up from the side of too much current.} -420 -360 0 0 0.25 0.25 {}
@@ -179,7 +180,7 @@ C {sg13g2_pr/cap_cmim.sym} 700 650 0 0 {name=CS model=cap_cmim w=5u l=5u m=1 spi
 N 700 500 700 620 {lab=sense}
 N 700 680 700 710 {}
 C {lab_pin.sym} 700 710 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {INV2: NMOS 0.5/20 um leaks under 3 nA at 125 C while running is high} 900 620 0 0 0.25 0.25 {}
+T {INV2: NMOS 0.5/20 um leaks under 3 nA at 125 C while ready is high} 900 620 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 450 0 0 {name=MI2P l=2u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 450 0 0 {name=l53 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 550 0 0 {name=MI2N l=20u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -193,17 +194,17 @@ N 940 450 940 500 {lab=kick}
 N 940 500 940 550 {lab=kick}
 N 940 450 980 450 {lab=kick}
 N 940 550 980 550 {lab=kick}
-N 1020 480 1020 500 {lab=running}
-N 1020 500 1020 520 {lab=running}
-N 1020 500 1100 500 {lab=running}
-N 1100 500 1140 500 {lab=running}
-N 1140 500 1300 500 {lab=running}
+N 1020 480 1020 500 {lab=ready}
+N 1020 500 1020 520 {lab=ready}
+N 1020 500 1100 500 {lab=ready}
+N 1100 500 1140 500 {lab=ready}
+N 1140 500 1300 500 {lab=ready}
 T {o1 pull-up 0.15/120 um holds the op-amp's second stage off with 20 to 90 nA, which the op-amp's first stage} 900 -160 0 0 0.25 0.25 {}
 T {overrides once the core biases it. One long device leaves no floating node.} 900 -140 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MO l=120u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 300 0 0 {name=l57 sig_type=std_logic lab=vdd}
-N 1140 300 1180 300 {lab=running}
-N 1140 300 1140 500 {lab=running}
+N 1140 300 1180 300 {lab=ready}
+N 1140 300 1140 500 {lab=ready}
 N 1220 270 1220 240 {}
 C {lab_pin.sym} 1220 240 0 0 {name=l58 sig_type=std_logic lab=vdd}
 N 1220 330 1220 380 {lab=o1}
@@ -235,202 +236,3 @@ C {lab_pin.sym} 1270 860 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 700 500 0 0 {name=l65 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 100 940 0 0 {name=l66 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 900 500 0 0 {name=l67 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1300 500 0 1 {name=l68 sig_type=std_logic lab=running}
-T {ready is running delayed by the time the copy current takes to discharge dly, and falls at once when running falls or the supply dips.} 1700 -700 0 0 0.25 0.25 {}
-T {held keeps the supply's level through a dip, and drop resets dly while vdd sits a threshold below it.} 1700 -680 0 0 0.25 0.25 {}
-T {MH 0.15/50 um ties held to vdd while drop is low. It is long, so held stays well above} 1700 -540 0 0 0.25 0.25 {}
-T {the dipped supply until drop turns it off. Its well sits on held.} 1700 -520 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -300 0 0 {name=MH l=50u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 -300 0 1 {name=l73 sig_type=std_logic lab=held}
-N 1820 -330 1820 -360 {}
-C {lab_pin.sym} 1820 -360 0 0 {name=l74 sig_type=std_logic lab=vdd}
-N 1780 -300 1740 -300 {}
-C {lab_pin.sym} 1740 -300 0 0 {name=l69 sig_type=std_logic lab=drop}
-N 1820 -270 1820 -240 {lab=held}
-N 1760 -240 1820 -240 {lab=held}
-C {lab_pin.sym} 1760 -240 0 0 {name=l70 sig_type=std_logic lab=held}
-N 1820 -240 1940 -240 {lab=held}
-T {CH 12/12 um, 0.2 pF, holds held through a 1 us dip} 1960 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1940 -180 0 0 {name=CH model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
-N 1940 -240 1940 -210 {lab=held}
-N 1940 -150 1940 -120 {}
-C {lab_pin.sym} 1940 -120 0 0 {name=l75 sig_type=std_logic lab=vss}
-N 1940 -240 2060 -240 {lab=held}
-T {MPD 2/0.5 um against MND 2/20 um, a copy of ref:} 2100 -160 0 0 0.25 0.25 {}
-T {drop rises once vdd falls a threshold below held} 2100 -140 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -100 0 0 {name=MPD l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2060 -100 0 1 {name=l76 sig_type=std_logic lab=held}
-N 2060 -240 2060 -130 {lab=held}
-N 2020 -100 1990 -100 {}
-C {lab_pin.sym} 1990 -100 0 0 {name=l77 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 0 0 0 {name=MND l=20u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2060 0 0 1 {name=l78 sig_type=std_logic lab=vss}
-N 2060 -70 2060 -50 {lab=drop}
-N 2060 -50 2060 -30 {lab=drop}
-N 2060 -50 2160 -50 {lab=drop}
-C {lab_pin.sym} 2160 -50 0 1 {name=l80 sig_type=std_logic lab=drop}
-N 2060 30 2060 60 {}
-C {lab_pin.sym} 2060 60 0 0 {name=l81 sig_type=std_logic lab=vss}
-N 2020 0 1990 0 {}
-C {lab_pin.sym} 1990 0 0 0 {name=l82 sig_type=std_logic lab=ref}
-T {INVD 0.3/1 um over 0.5/1 um} 1700 260 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 100 0 0 {name=MIDP l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 100 0 1 {name=l83 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 200 0 0 {name=MIDN l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 200 0 1 {name=l84 sig_type=std_logic lab=vss}
-N 1740 100 1740 150 {}
-N 1740 150 1740 200 {}
-N 1740 100 1780 100 {}
-N 1740 200 1780 200 {}
-C {lab_pin.sym} 1740 150 0 0 {name=l85 sig_type=std_logic lab=drop}
-N 1820 70 1820 40 {}
-C {lab_pin.sym} 1820 40 0 0 {name=l86 sig_type=std_logic lab=vdd}
-N 1820 230 1820 260 {}
-C {lab_pin.sym} 1820 260 0 0 {name=l87 sig_type=std_logic lab=vss}
-N 1820 130 1820 150 {lab=dropb}
-N 1820 150 1820 170 {lab=dropb}
-N 1820 150 1900 150 {lab=dropb}
-C {lab_pin.sym} 1900 150 0 1 {name=l88 sig_type=std_logic lab=dropb}
-T {delay copy: eight 2/6.25 um in series and a 2/2.5 um cascode on vcp,} 2360 -520 0 0 0.25 0.25 {}
-T {1/400 of a mirror leg, 7.5 nA at 27 C} 2360 -500 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -400 0 0 {name=MD0 l=6.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 -400 0 1 {name=l130 sig_type=std_logic lab=vdd}
-N 2240 -400 2280 -400 {lab=vg}
-N 2320 -370 2320 -330 {}
-N 2240 -400 2240 -300 {lab=vg}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -300 0 0 {name=MD1 l=6.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 -300 0 1 {name=l131 sig_type=std_logic lab=vdd}
-N 2240 -300 2280 -300 {lab=vg}
-N 2320 -270 2320 -230 {}
-N 2240 -300 2240 -200 {lab=vg}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -200 0 0 {name=MD2 l=6.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 -200 0 1 {name=l132 sig_type=std_logic lab=vdd}
-N 2240 -200 2280 -200 {lab=vg}
-N 2320 -170 2320 -130 {}
-N 2240 -200 2240 -100 {lab=vg}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -100 0 0 {name=MD3 l=6.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 -100 0 1 {name=l133 sig_type=std_logic lab=vdd}
-N 2240 -100 2280 -100 {lab=vg}
-N 2320 -70 2320 -30 {}
-N 2240 -100 2240 0 {lab=vg}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=MD4 l=6.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 0 0 1 {name=l134 sig_type=std_logic lab=vdd}
-N 2240 0 2280 0 {lab=vg}
-N 2320 30 2320 70 {}
-N 2240 0 2240 100 {lab=vg}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 100 0 0 {name=MD5 l=6.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 100 0 1 {name=l135 sig_type=std_logic lab=vdd}
-N 2240 100 2280 100 {lab=vg}
-N 2320 130 2320 170 {}
-N 2240 100 2240 200 {lab=vg}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 200 0 0 {name=MD6 l=6.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 200 0 1 {name=l136 sig_type=std_logic lab=vdd}
-N 2240 200 2280 200 {lab=vg}
-N 2320 230 2320 270 {}
-N 2240 200 2240 300 {lab=vg}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 300 0 0 {name=MD7 l=6.25u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 300 0 1 {name=l137 sig_type=std_logic lab=vdd}
-N 2240 300 2280 300 {lab=vg}
-N 2320 330 2320 370 {}
-N 2320 -430 2320 -460 {}
-C {lab_pin.sym} 2320 -460 0 0 {name=l99 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2240 -400 0 0 {name=l100 sig_type=std_logic lab=vg}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 400 0 0 {name=MDC l=2.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2320 400 0 1 {name=l101 sig_type=std_logic lab=vdd}
-N 2280 400 2240 400 {lab=vcp}
-C {lab_pin.sym} 2240 400 0 0 {name=l102 sig_type=std_logic lab=vcp}
-T {MDN and MDS 0.5/5 um, a 1:1 mirror that sinks the copy from dly} 2240 780 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 600 0 0 {name=MDN l=5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2320 600 0 1 {name=l103 sig_type=std_logic lab=vss}
-N 2320 430 2320 500 {lab=mir}
-N 2320 500 2320 570 {lab=mir}
-N 2320 500 2260 500 {lab=mir}
-N 2260 500 2260 600 {lab=mir}
-N 2260 600 2280 600 {lab=mir}
-C {lab_pin.sym} 2320 500 0 1 {name=l105 sig_type=std_logic lab=mir}
-N 2320 630 2320 660 {}
-C {lab_pin.sym} 2320 660 0 0 {name=l106 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 600 0 0 {name=MDS l=5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2520 600 0 1 {name=l107 sig_type=std_logic lab=vss}
-N 2480 600 2440 600 {}
-C {lab_pin.sym} 2440 600 0 0 {name=l108 sig_type=std_logic lab=mir}
-N 2520 630 2520 660 {}
-C {lab_pin.sym} 2520 660 0 0 {name=l109 sig_type=std_logic lab=vss}
-N 2520 570 2520 500 {lab=dly}
-N 2520 500 2640 500 {lab=dly}
-N 2640 500 2800 500 {lab=dly}
-N 2800 500 2960 500 {lab=dly}
-N 2960 500 3040 500 {lab=dly}
-C {lab_pin.sym} 2520 500 0 0 {name=l110 sig_type=std_logic lab=dly}
-T {CD 12/12 um, 0.21 pF: ready 17 to 31 us after a dip over the corners.} 2440 240 0 0 0.25 0.25 {}
-T {It hangs on vdd, so dly keeps its level against the supply through a dip.} 2440 260 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 2640 440 0 0 {name=CD model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
-N 2640 500 2640 470 {lab=dly}
-N 2640 410 2640 380 {}
-C {lab_pin.sym} 2640 380 0 0 {name=l111 sig_type=std_logic lab=vdd}
-T {MPRA 0.3/1 um resets dly while running is low, MPRB 1/0.5 um} 2700 140 0 0 0.25 0.25 {}
-T {while drop is high. PMOS leak far less than the copy at 125 C.} 2700 160 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2780 400 0 0 {name=MPRA l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2800 400 0 1 {name=l112 sig_type=std_logic lab=vdd}
-N 2800 430 2800 500 {lab=dly}
-N 2800 370 2800 340 {}
-C {lab_pin.sym} 2800 340 0 0 {name=l113 sig_type=std_logic lab=vdd}
-N 2760 400 2740 400 {}
-C {lab_pin.sym} 2740 400 0 0 {name=l114 sig_type=std_logic lab=running}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2940 400 0 0 {name=MPRB l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2960 400 0 1 {name=l115 sig_type=std_logic lab=vdd}
-N 2960 430 2960 500 {lab=dly}
-N 2960 370 2960 340 {}
-C {lab_pin.sym} 2960 340 0 0 {name=l116 sig_type=std_logic lab=vdd}
-N 2920 400 2900 400 {}
-C {lab_pin.sym} 2900 400 0 0 {name=l117 sig_type=std_logic lab=dropb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3100 450 0 0 {name=MTL l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3120 450 0 1 {name=l140 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3100 550 0 0 {name=MT l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3120 550 0 1 {name=l141 sig_type=std_logic lab=vss}
-N 3040 500 3040 550 {lab=dly}
-N 3040 550 3080 550 {lab=dly}
-N 3080 450 3060 450 {}
-C {lab_pin.sym} 3060 450 0 0 {name=l129 sig_type=std_logic lab=vss}
-N 3120 420 3120 390 {}
-C {lab_pin.sym} 3120 390 0 0 {name=l142 sig_type=std_logic lab=vdd}
-N 3120 580 3120 610 {}
-C {lab_pin.sym} 3120 610 0 0 {name=l143 sig_type=std_logic lab=vss}
-N 3120 480 3120 500 {lab=n3}
-N 3120 500 3120 520 {lab=n3}
-N 3120 500 3240 500 {lab=n3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3260 450 0 0 {name=MI4P l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3280 450 0 1 {name=l150 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3260 550 0 0 {name=MI4N l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3280 550 0 1 {name=l151 sig_type=std_logic lab=vss}
-N 3200 450 3200 500 {lab=n3}
-N 3200 500 3200 550 {lab=n3}
-N 3200 450 3240 450 {lab=n3}
-N 3200 550 3240 550 {lab=n3}
-N 3280 420 3280 390 {}
-C {lab_pin.sym} 3280 390 0 0 {name=l152 sig_type=std_logic lab=vdd}
-N 3280 580 3280 610 {}
-C {lab_pin.sym} 3280 610 0 0 {name=l153 sig_type=std_logic lab=vss}
-N 3280 480 3280 500 {lab=n4}
-N 3280 500 3280 520 {lab=n4}
-N 3280 500 3400 500 {lab=n4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3420 450 0 0 {name=MI5P l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3440 450 0 1 {name=l160 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3420 550 0 0 {name=MI5N l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3440 550 0 1 {name=l161 sig_type=std_logic lab=vss}
-N 3360 450 3360 500 {lab=n4}
-N 3360 500 3360 550 {lab=n4}
-N 3360 450 3400 450 {lab=n4}
-N 3360 550 3400 550 {lab=n4}
-N 3440 420 3440 390 {}
-C {lab_pin.sym} 3440 390 0 0 {name=l162 sig_type=std_logic lab=vdd}
-N 3440 580 3440 610 {}
-C {lab_pin.sym} 3440 610 0 0 {name=l163 sig_type=std_logic lab=vss}
-N 3440 480 3440 500 {lab=ready}
-N 3440 500 3440 520 {lab=ready}
-N 3440 500 3560 500 {lab=ready}
-C {lab_pin.sym} 3180 500 0 1 {name=l170 sig_type=std_logic lab=n3}
-C {lab_pin.sym} 3340 500 0 1 {name=l171 sig_type=std_logic lab=n4}
-C {opin.sym} 3560 500 0 0 {name=p6 lab=ready}
-T {MT 0.5/1 um against MTL 0.15/10 um: n3 rises once dly falls to about the NMOS threshold, which is higher} 3000 660 0 0 0.25 0.25 {}
-T {when cold and so shortens the delay where the copy current is low. INV4 and INV5 0.5/1 um.} 3000 680 0 0 0.25 0.25 {}
