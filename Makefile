@@ -69,9 +69,12 @@ pytest:
 	python3 -m pytest -q tests
 
 # every configuration in signoff/, whole
+# At most 4 simulations at once: each conversion took 8% more CPU among 8 than alone, and CI
+# is held to its CPU time, not its wall time.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 signoff:
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config || status=1; done; exit $$status
+	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; exit $$status
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: setup all

@@ -14,9 +14,7 @@ Rtrim0 0 trim0 10k
 Xdut vdd 0 vref clk start trim4 trim3 trim2 trim1 trim0
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done khutor_thermo
 
-* truncation error 10 times its tolerance, where ngspice would cut it to 1 for the XSPICE
-* devices: a tenth fewer iterations than 7, with the residues within 15 uV
-.option xtrtol=10
+.option xtrtol=7
 
 .control
 set num_threads=1

@@ -229,9 +229,7 @@ proc bench::conversion_deck {name word vdd temp} {
     append body [bench::trim_pins $word] \n
     append body "Xdut vdd 0 vref clk start trim4 trim3 trim2 trim1 trim0\n"
     append body "+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done khutor_thermo\n"
-    # truncation error 10 times its tolerance, where ngspice would cut it to 1 for the
-    # XSPICE devices: a tenth fewer iterations than 7, with the residues within 15 uV
-    append body ".option xtrtol=10\n"
+    append body ".option xtrtol=7\n"
     append body ".control\n"
     append body "set num_threads=1\n"
     # the default charge tolerance is 10 V on a 1 fF latch node, so 10 ns steps crossed
