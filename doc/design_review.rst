@@ -34,7 +34,7 @@ Findings of the first review
      - The 27 C reading is itself quantised and a trim step at code 0 is larger than at mid-range, so the residual reached 1.26 K at 125 C and the corner budget 2.2 K.
      - serious
      - 16 bipolar units, a trim of +/-5% in 0.32% steps, and both terms in the budget (1.03 K).
-     - pytest cases of the trim procedure at words 0, 16 and 31 with the reading at both edges of its LSB (tests/test_trim.py), and mismatch_trimmed. Result: the cases of tests/test_trim.py pass under `make test` (pytest, 82 cases with those of the report reader, the logic, the bench library, the settling measure, the array weight and the kit-rule measurement, in the CI run named in the README). mismatch_trimmed: over 50 fixed-seed samples at typical the trimmed error stays within -1.9 to +2.6 C (same run, schematic).
+     - pytest cases of the trim procedure at words 0, 16 and 31 with the reading at both edges of its LSB (tests/test_trim.py), and mismatch_trimmed. Result: the cases of tests/test_trim.py pass under `make test` (pytest, 82 cases in the CI run named in the README, with those of the report reader, the logic, the bench library, the settling measure, the array weight and the kit-rule measurement, in the CI run named in the README). mismatch_trimmed: over 50 fixed-seed samples at typical the trimmed error stays within -1.9 to +2.6 C (same run, schematic).
    * - R5
      - The floating top plate was compared with vref through 100 ohm, so kickback stayed on one side (up to 7.5 LSB for an offset-sized pair), and the comparator's random offset was in no budget.
      - serious
@@ -44,7 +44,7 @@ Findings of the first review
      - A held start never finished, done rose and fell on one edge, code was unknown for 12 clocks after the first start, and the code register took bit 0's trial value.
      - serious
      - Start acts on its rising edge from any state, a start still high at E12 chains the next conversion, done is a one-clock pulse, a start edge clears the SAR and code registers unless a result is stored on that edge, and code takes the last decision directly.
-     - An Icarus run of held, pulsed and mid-conversion starts and of alternating codes (tests/logic), until the logic bench exists; logic_reset later. Result: the Icarus run of tests/logic gives 12 results, 0 errors and 0 unknown outputs after the first start edge, with held, pulsed and mid-conversion starts (pytest, run on the workstation).
+     - logic_bench and logic_reset. Result: the logic bench, rtl/sar_logic.sv around the model's converter with the nominal array in Icarus, converts every code at its middle, both sides of every 32-code transition and both ends of the range (1,102 conversions), with held, pulsed, two-clock and mid-conversion starts at E2, E7 and E12, done exactly 12 clocks after the start edge and code 0 until it, and reports 0 failures. logic_reset, from unknown flip-flops with one copy given a single start pulse and another a start held from power-up, counts 0 outputs unknown after the first start edge (CI run named in the README). The planted fault comparator_inverted fails the logic bench with 23,178 failures on a patched copy, and its fault entry passes in the same CI run.
    * - R7
      - With the op-amp inputs swapped the core latches with V_PTAT near vdd, so the start-up figure was near zero and the phase-margin bench found no crossover.
      - serious
@@ -54,12 +54,12 @@ Findings of the first review
      - An uncompensated C_p fails the DNL row only above 10.5 fF, a route over the bus adds about 3 fF, and a script that sizes the bridge from extraction cancels its own fault.
      - serious
      - The bridge value is fixed in the schematic and the layout script. The circuit fault sizes the bridge as (32 C_u + C_p)/32, and the layout fault adds at least 12 fF to the LSB-side node.
-     - The two fault entries. Result for the layout fault: layout_dummy_plates joins one separation-row dummy's top plate to top_lsb (about 20.5 fF) and fails lsb_weight at -0.70, -0.65 and -0.77 LSB at typical, slow_cold and fast_hot, while the drawn array reads -0.015, +0.057 and -0.103 LSB (signoff/sar_cdac.toml in the CI run named in the README, extracted; bridge-capacitor array records). The bridge is typed at 21.81 fF in the schematic script and the layout script from the extracted C_p of 35.55 fF, and the build reads no extraction. The circuit fault comes with the model and is not built yet.
+     - The two fault entries. Result for the layout fault: layout_dummy_plates joins one separation-row dummy's top plate to top_lsb (about 20.5 fF) and fails lsb_weight at -0.70, -0.65 and -0.77 LSB at typical, slow_cold and fast_hot, while the drawn array reads -0.015, +0.057 and -0.103 LSB (signoff/sar_cdac.toml in the CI run named in the README, extracted; bridge-capacitor array records). The bridge is typed at 21.81 fF in the schematic script and the layout script from the extracted C_p of 35.55 fF, and the build reads no extraction. The circuit fault bridge_sized_by_32 makes the bridge 3.65 um square in the schematic script, its output and the layout script, which extraction reads as 20.95 fF, and the model's DNL then reads +1.20, +1.11 and +1.31 LSB at typical, slow_cold and fast_hot against 0.5 LSB (linearity bench on the patched copy, model with the extracted array; model records). The fault entry fails the dnl row at the three corners in the CI run named in the README.
    * - R9
      - About 137 whole-macro conversions with transistor logic took 34 minutes or more on 8 cores before DRC, LVS, the flow and faults.
      - serious
      - Transistor-level logic in convert and power only, RTL logic in d_cosim with kit-cell drivers in the trim benches, and power from one conversion plus idle clocks.
-     - CPU time per conversion of both kinds and the whole CI time, recorded in the README. Result: after finding F4 the convert bench also runs the logic in d_cosim, and only the power bench keeps the gate netlist. One d_cosim conversion from the power-up takes 70 to 94 s of CPU alone with trapezoidal integration, and the whole CI run 9,968 s of CPU and 23 min 43 s on 8 cores (the CI run named in the README; the first run of 2026-12-25 took 8,733 s before the drawn array and the start-up rows, and on 2026-12-24 the last took 28,218 s and the first 58,175 s).
+     - CPU time per conversion of both kinds and the whole CI time, recorded in the README. Result: after finding F4 the convert bench also runs the logic in d_cosim, and only the power bench keeps the gate netlist. One d_cosim conversion from the power-up took 69 to 121 s of CPU, 95 s on average, and the whole CI run, with 81 conversions, the model's benches and the flow, 9,766 s of CPU and 41 min 34 s on 8 cores with at most 4 simulations at once (the CI run named in the README; the runs of 2026-12-25 before the model took 8,733 s and 9,968 s, and on 2026-12-24 the last took 28,218 s and the first 58,175 s).
    * - R10
      - Output-leg mismatch at 0.29 V of headroom moved with temperature after trim, so the worst of 50 samples reached 3.6 K.
      - serious
@@ -69,7 +69,7 @@ Findings of the first review
      - The transistors keep about 0.6 K of non-gain error at 125 C, so a single-slope model trimmed on its own reading cannot agree within 0.5 C.
      - serious
      - The model takes V_PTAT at the five temperatures from core runs, the array and comparator from block runs, and applies the transistors' trim word.
-     - model_agreement. Not built yet.
+     - model_agreement. Result: the model takes V_PTAT at the five temperatures from power-ups of the front end at the transistors' trim word, the capacitance matrix from an AC run of the extracted array at the corner, and the offset from a block run of the comparator. Its readings agree with the whole macro's within 0.5 C at typical and fast_hot, one code at 0, 85 and 125 C, and exactly at slow_cold (agreement bench, CI run named in the README; model records). The comparator's block run reads no offset within its 0.05 mV step, and the one-code differences follow the transistors' own conversion error, which the model leaves out, such as the drivers' leakage at fast_hot.
    * - R12
      - Without a termination unit the input weighs 31 + 31/32 units, so the code is 0.87 LSB low at code 895.
      - minor
@@ -89,12 +89,12 @@ Findings of the first review
      - cap_cmim mismatch of 0.27% a unit gives 0.34 LSB sigma of DNL at the largest transition, which the nominal DNL row cannot see.
      - minor
      - A recorded model run over mismatch draws of the extracted array.
-     - That run, which comes with the model and the layout. Not built yet.
+     - That run (`make record-array-mismatch`, 200 samples at typical, model with the extracted array). Result: the worst DNL magnitude has a mean of 0.56 LSB and a sigma of 0.25 LSB, 107 of 200 samples exceed 0.5 LSB and 16 miss a code, and the DNL at code 511 has 0.49 LSB sigma, not 0.34. The review counted b9's 16 units alone, while at code 511 they stand against about 32 independent units (array-mismatch record and design note). Not mended; the nominal DNL row is met, and the item is open in signoff/pending (array_dnl_mismatch).
    * - R16
      - A start fed straight into the sequencer could leave zero or two states active.
      - minor
      - Start is synchronous to clk (it changes on the falling edge in every bench), and unused counter states return to idle.
-     - The Icarus run of tests/logic; the logic bench later. Result: the same Icarus run passes (see R6).
+     - The logic bench. Result: start changes on the falling clock edge in the bench, and the bench's starts at E2, E7 and E12 and its held and two-clock starts all end in one done 12 clocks after their edge (see R6).
 
 Findings of the second reading
 ------------------------------
@@ -142,17 +142,17 @@ The first whole circuit was reviewed from its CI runs and scratch runs, and the 
      - Kit cells on a supply node behind any resistance stop ngspice at clock edges, so the gate-level macro gave no figure at typical -40 C and slow_cold 27 C.
      - serious
      - Every bench feeds vdd through 1 mohm.
-     - The conversion rows. Result: with the RTL logic behind 1 mohm, typical -40 C converts to 466 and slow_cold 27 C to 600, and all nine points read within -0.49 to +0.62 LSB (CI run named in the README). The d_cosim decks still need chgtol 1e-16, now with trapezoidal integration (note on the CI run time), and the power deck's gate netlist needs chgtol too.
+     - The conversion rows. Result: with the RTL logic behind 1 mohm, typical -40 C converts to 466 and slow_cold 27 C to 600, and all nine points read within -0.49 to +0.62 LSB (CI run named in the README). The d_cosim decks still need chgtol 1e-16, now with trapezoidal integration (note on the CI run time). The power deck's gate netlist stopped at 163.5 us once the logic took ready, and now runs trapezoidal with a 0.5 us bound and 200 iterations a step (note on the power deck's stop).
    * - F3
      - The trim reading passed between runs through a file beside the run folders, which a fault run or a stale folder could read.
      - serious
-     - The file is gone. One run of the trimmed bench a corner converts its trim reading and then its 15 points; the supply bench converts its own trim reading.
+     - The file is gone. One run of the trimmed bench a corner converts its trim reading and then its 15 points; the supply and agreement benches take their own trim word from V_PTAT of a front-end power-up, as core_mismatch does.
      - temperature_error. Result: each trimmed run prints its trim code and word and 15 errors, within -1.4 to +0.1 C over the corners (CI run named in the README, extracted array).
    * - F4
      - The CI took 28,218 s of CPU, about 4 h on 2 cores, past CI's 2 h.
      - serious
      - The RTL logic in convert, xtrtol 7, a 1 us bound with codes checked against a 20 ns bound at three corners and three temperatures, trapezoidal integration checked the same way, one thread a run, no shared reading, the supply shift from the residues, `minutes` on the long benches.
-     - The whole CI run, timed with /usr/bin/time. Result: 9,968 s of CPU with the drawn array, the start-up rows and the crossing case added (CI run named in the README), within 10,000 s with little to spare. Trapezoidal integration read the nine convert codes of the gear decks in 70 to 94 s against 104 to 141 s.
+     - The whole CI run, timed with /usr/bin/time. Result: 9,766 s of CPU with the model's linearity and agreement benches, the logic's bench, reset test and flow, and two more faults added (CI run named in the README), within 10,000 s. For that, the benches run their conversions one at a time and signoff at most 4 simulations at once, the supply and agreement benches take their trim word from a front-end power-up, the trim sweep's step bound is 0.5 us and the conversion and power decks allow 200 iterations a step (note on the CI run time, fifth round). Trapezoidal integration read the nine convert codes of the gear decks in 70 to 94 s against 104 to 141 s.
    * - F5
      - The output mirror reads 1.28 K low at 125 C and 1.08 V, most of the worst trimmed error.
      - serious
@@ -177,7 +177,7 @@ The first whole circuit was reviewed from its CI runs and scratch runs, and the 
      - The CPU budget counted conversions at a time per conversion not measured on an idle core, and a trimmed run a corner could pass the default 30 minutes on a slow machine.
      - serious
      - Measure one conversion on an idle core, count every run with the fault reruns, and set `minutes` on the long benches.
-     - The README's CPU table. Result: 70 to 94 s a d_cosim conversion alone, 9,968 s for the whole CI; convert has 45 minutes a run, supply and power 60, trimmed 100.
+     - The README's CPU table. Result: 95 s a d_cosim conversion on average in the CI run, 9,766 s for the whole CI; convert has 45 minutes a run, supply, power and agreement 60, trimmed 100.
    * - P4
      - A start-up run that ends shortly after the ramp can end between two collapses.
      - serious
@@ -187,5 +187,5 @@ The first whole circuit was reviewed from its CI runs and scratch runs, and the 
      - A held start gives no edge after power-up or after a dip that drops the counter into idle, and a conversion across a dip ends with a code from a collapsed V_PTAT.
      - serious
      - In idle a high start begins a conversion, and a ready from the front end holds the sequence idle while the core is down.
-     - The front end's ready is built, a port of ptat_frontend loaded by one kit inverter inside khutor_thermo. The logic does not take it yet, and the held start comes with the logic bench (signoff/pending, ready_to_logic).
+     - The logic bench, and a record of the whole macro through a dip. Result: the logic takes ready through two flip-flops, and the logic bench covers the held start after power-up, ready low in idle and at E5, E9 and E10, start pulses while ready is low, and conversions resuming with start held, with 0 failures (CI run named in the README). In the dip record at typical and 27 C the held start resumes the conversions by itself, but the front end's ready, which follows the core running, stays high through the 1 us dip to half, and the first conversion after the dip samples a V_PTAT that still rings and gives a done with code 473 against 601 (`make record-dip`, schematic; dip records and the design note on ready through a supply dip). A start-up whose ready waits on a copy of the core current discharging a capacitor and is cleared by a supply-drop detector was drawn: ready then fell within 0.28 us of the dip and rose 16.8 to 31.0 us after it, after V_PTAT had settled, at the three corners at -40 and 125 C, the start-up rows were met and the dip record gave no done across the dip and 601 after it (schematic). It was not taken, because it made the front end's power-ups about 65% and the conversions about 6% dearer in CPU, which the CI's 10,000 s cannot carry. Open in signoff/pending (ready_on_dip).
 

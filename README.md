@@ -26,39 +26,41 @@ The pins, the transfer line, the timing and the trim are given in the datasheet 
 
 ## Results
 
-The table is signoff's spec/table.md from the .ci/run of 2026-12-25 at the commit that keeps the mended comparator case in signoff/crossings.toml, on a clean clone with ../shared beside it and an empty HOME (`signoff run signoff/khutor_thermo.toml`, lock PASS 2 of 2, faults PASS 1 of 1). The same run gave SIGNOFF PASS for signoff/sar_cdac.toml (DRC, LVS, extraction, the lsb_weight row at three corners and the layout fault) and for signoff/crossings.toml. The sampler, drivers, comparator and front end are simulated from their schematics with estimated wire loads, and the bridge-capacitor array from its extracted layout, in every row that converts: the cells.spice of each convert, trimmed and supply run holds the flat extracted sar_cdac, while signoff's status column still says "on the schematic" for those rows. The phase margin and the core's operating points are schematic only. No figure comes from the model, which is not built. The whole-macro conversions run the logic from its RTL in d_cosim with kit cells on every pin, and the power row runs the logic's gate netlist on the kit's cells. The verdict of that run is SIGNOFF OPEN: every row with a bench is met, and the rows whose model, logic bench or flow is not built stand in signoff/pending with their reasons.
+The table is signoff's spec/table.md from the .ci/run of 2026-12-25 at commit e18801f, on a clean clone with ../shared beside it and an empty HOME (`signoff run -j 4 signoff/khutor_thermo.toml`). Its verdict is SIGNOFF PASS: lock 2 of 2, every row of the specification met, and the three planted faults (op-amp inputs swapped, bridge sized by 32, comparator decision inverted) each fail their row. The same run gave SIGNOFF PASS for signoff/sar_cdac.toml (DRC, LVS, extraction, the lsb_weight row at three corners and the layout fault) and for signoff/crossings.toml. signoff/pending lists the design items that stay open.
 
-The stretch limit of the trimmed reading (1 C) is met at slow_cold and fast_hot and missed at typical, where the trim reading at 27 C was 601 and chose word 15, so every point reads 0.4 to 0.9 C low and 125 C at 1.08 V reads -1.4 C. One trim step moves the reading at 125 C by about 1.3 C, so the stretch limit is within one trim step there.
+The sampler, drivers, comparator and front end are simulated from their schematics with estimated wire loads, and the bridge-capacitor array from its extracted layout, in every row that converts: the cells.spice of each convert, trimmed, supply, agreement and power run holds the flat extracted sar_cdac, while signoff's status column still says "on the schematic" for those rows. The phase margin and the core's operating points are schematic only. The DNL row comes from the model with the capacitance matrix of the extracted array, measured at each corner, and the agreement row compares the model with the whole macro. The whole-macro conversions run the logic from its RTL in d_cosim with kit cells on every pin, and the power row runs the logic's gate netlist on the kit's cells. The flow rows come from the routed logic (OpenROAD, ihp-sg13g2 platform).
+
+The stretch limit of the trimmed reading (1 C) is met at slow_cold and fast_hot and missed at typical, where the trim reading at 27 C was 601 and chose word 15, so every point reads 0.4 to 0.9 C low and 125 C at 1.08 V reads -1.4 C. One trim step moves the reading at 125 C by about 1.3 C, so the stretch limit is within one trim step there. The supply row reads -0.5 C at typical, its limit, because the fine reading at 1.08 V lies 0.007 LSB above a transition and the whole code at 1.08 V fell one code below those at 1.2 and 1.32 V; the fine readings move by 0.06 LSB (0.03 C) over the supply range.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole macro in ngspice, every analog block on transistors and the logic acting: code + 0.5 against 1024 V_PTAT / V_REF, done 12 clocks after start | at least -2, at most 2 | 0.61623 | LSB | typical temp=27 | -0.49228 | 0.61623 | met on the schematic |
-| the same conversion at every corner | at least -2, at most 2 | 0.61623 | LSB | typical temp=27 | -0.49228 | 0.61623 | met on the schematic |
+| whole macro in ngspice, every analog block on transistors and the logic acting: code + 0.5 against 1024 V_PTAT / V_REF, done 12 clocks after start | at least -2, at most 2 | 0.61623 | LSB | typical temp=27 | -0.4924 | 0.61623 | met on the schematic |
+| the same conversion at every corner | at least -2, at most 2 | 0.61623 | LSB | typical temp=27 | -0.4924 | 0.61623 | met on the schematic |
 | reading after a one-point trim at 27 C and 1.2 V; transistors, with the extracted array | at least -2, at most 2 | -1.4 | C | typical | -1.4 | 0.1 | met on the schematic |
 | the same reading held to the stretch limit | at least -1, at most 1 | -1.4 | C | typical | -1.4 | 0.1 | missed on the schematic (stretch) |
 | core operating points at -40, 27 and 125 C with fixed-seed mismatch, trimmed at 27 C; every sample | at least -3.5, at most 3.5 | 2.6 | C | typical sample 11 | -1.9 | 2.6 | met on the schematic |
 | untrimmed reading error at 27 C, reported as mean -/+ 3 sigma | no limit | -15.979 | C | typical, 3sigma of 50 samples | -15.979 | 17.719 | measured on the schematic (stretch) |
-| reading shift over 1.08 to 1.32 V at 27 C; transistors | at least -0.5, at most 0.5 | -0.1 | C | fast_hot temp=27 | -0.1 | -0.034 | met on the schematic |
+| reading shift over 1.08 to 1.32 V at 27 C; transistors | at least -0.5, at most 0.5 | -0.5 | C | typical temp=27 | -0.5 | -0.038 | met on the schematic |
 | trimmed V_PTAT at 125 C, so the output mirror keeps its headroom at 1.08 V | at most 0.85 | 0.70048 | V | typical temp=125 vdd=1.08 | 0.69919 | 0.70048 | met on the schematic |
-| smallest rise of V_PTAT from one trim code to the next, over all 31 steps | at least 0 | 0.28581 | % | slow_cold temp=125 | 0.28581 | 0.3025 | met on the schematic |
+| smallest rise of V_PTAT from one trim code to the next, over all 31 steps | at least 0 | 0.2858 | % | slow_cold temp=125 | 0.2858 | 0.30252 | met on the schematic |
 | core loop through the Miller op-amp; schematic | at least 55 | 67.816 | deg | fast_hot temp=-40 | 67.816 | 74.593 | met on the schematic |
 | from the end of a 100 us supply ramp until V_PTAT stays within 0.5 LSB of its final value, which lies within 5% of the transfer line | at most 50 | 20.784 | us | slow_cold temp=-40 | 3.05 | 20.784 | met on the schematic |
-| all supply and reference pins at 10 kS/s, clock running; transistors | at most 25 | 18.529 | uW | typical | 18.529 | 18.529 | met on the schematic |
-| model with the extracted array capacitances | at most 0.5 |  | LSB |  |  |  | not measured |
-| model against transistors, trimmed readings at -40, 0, 40, 85 and 125 C | at most 0.5 |  | C |  |  |  | not measured |
+| all supply and reference pins at 10 kS/s, clock running; transistors | at most 25 | 18.614 | uW | typical | 18.614 | 18.614 | met on the schematic |
+| model with the extracted array capacitances | at most 0.5 | 0.2381 | LSB | slow_cold | 0.1119 | 0.2381 | met |
+| model against transistors, trimmed readings at -40, 0, 40, 85 and 125 C | at most 0.5 | 0.5 | C | typical | 0 | 0.5 | met on the schematic |
 | bounding box of the drawn bridge-capacitor array, reported | no limit | 6511.3 | um2 | the bounding box of sar_cdac | 6511.3 | 6511.3 | measured (stretch) |
-| self-checking bench of the conversion logic around the model | at least 0, at most 0 |  | count |  |  |  | not measured |
-| outputs that are unknown after the start pulse | at least 0, at most 0 |  | count |  |  |  | not measured |
-| worst setup slack of the routed logic at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed logic at the slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| routing and DRC violations of the routed logic | at least 0, at most 0 |  | count |  |  |  | not measured |
+| self-checking bench of the conversion logic around the model | at least 0, at most 0 | 0 | count | typical | 0 | 0 | met |
+| outputs that are unknown after the start pulse | at least 0, at most 0 | 0 | count | typical | 0 | 0 | met |
+| worst setup slack of the routed logic at the slow and fast corners | at least 0 | 99.07 | ns | typical | 99.07 | 99.07 | met |
+| worst hold slack of the routed logic at the slow and fast corners | at least 0 | 0.124 | ns | typical | 0.124 | 0.124 | met |
+| routing and DRC violations of the routed logic | at least 0, at most 0 | 0 | count | typical | 0 | 0 | met |
 | from a supply step with a 10 ns edge until V_PTAT stays within 0.5 LSB of its final value, which lies within 5% of the transfer line, with ready high | at most 50 | 36.487 | us | slow_cold ramp=10n temp=-40 | 18.048 | 36.487 | met on the schematic |
 | the same from the end of a supply ramp of 1 to 100 us | at most 50 | 36.071 | us | slow_cold ramp=1u temp=-40 | 3.0151 | 36.071 | met on the schematic |
 | the same from the end of a 1 us dip of the supply to half its value, after a power-up along the 100 us ramp | at most 50 | 20.411 | us | slow_cold temp=-40 | 9.969 | 20.411 | met on the schematic |
 
 ## Set-up and use
 
-The project needs the chip machine's tools on PATH: ngspice, xschem, KLayout, Yosys, Icarus Verilog, tclsh, Python 3 with pytest and the klayout module, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), and `signoff`, the sign-off command. `signoff` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items, signoff/pending.
+The project needs the chip machine's tools on PATH: ngspice, xschem, KLayout, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, tclsh, Python 3 with pytest and the klayout module, the IHP SG13G2 kit under PDK_ROOT (default /opt/pdk), and `signoff`, the sign-off command. `signoff` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items, signoff/pending.
 
 One conversion at the typical corner (1.2 V, 27 C, trim word 16), with its code and temperature printed:
 
@@ -77,22 +79,34 @@ Every test (pytest, tcltest and `signoff run` on each configuration in signoff/)
 | xschem/ | leaf schematics, and the Tcl scripts that write the regular ones |
 | spice/ | ptat_frontend, sar_adc, khutor_thermo and their estimated wire loads, and the d_cosim wrapper of the logic |
 | rtl/ | sar_logic.sv and its d_cosim pin map |
-| flow/ | the Yosys script that writes the logic's SPICE gate netlist |
+| model/ | the real-number SystemVerilog model of the macro (khutor_thermo.sv) |
+| flow/ | the OpenROAD flow of the logic (flow.tcl with its configuration and constraints), and the Yosys script that writes its SPICE gate netlist |
 | layout/ | the KLayout script of the bridge-capacitor array and the own measurement of two kit rules |
 | benches/ | ngspice decks and Tcl command benches, and benches/records/ for records outside CI |
 | python/ | the production trim procedure and the transfer line (khutor_trim) |
 | signoff/ | the configuration, the copied limits and the list of open items |
-| tests/ | pytest, tcltest, the logic's Icarus bench, planted faults |
-| doc/ | datasheet, design review, records and failure notes |
+| tests/ | pytest, tcltest, a short Icarus test of the logic, planted faults, and the project's own test inputs in tests/cases/ |
+| doc/ | datasheet, design review, records, failure notes and the datasheet's plots |
+| scripts/ | set-up, and the plots of the datasheet (`make plots`, which needs matplotlib) |
 
 ## CPU time
 
-| Run | CPU | Source |
+The .ci/run named above took 9,766 s of CPU (9,665 s user, 101 s system) and 41 min 34 s on 8 cores, timed with /usr/bin/time, within the 10,000 s that CI may use. signoff runs at most 4 simulations at once (`-j 4`, set in the Makefile), because a conversion takes about 8% more CPU beside 7 others than alone, and every bench runs its conversions one at a time. A 2-core machine would take about 82 minutes for the same CPU, inside the 2 h that CI allows.
+
+The CPU of each ngspice run of that CI was taken by a wrapper on PATH around ngspice, outside the clone:
+
+| Bench | ngspice runs | CPU |
 |---|---|---|
-| one whole-macro conversion with the logic in d_cosim (Icarus), from the 150 us power-up, trapezoidal, chgtol 1e-16, 1 us bound | 70 to 94 s | nine scratch runs of the convert deck on one thread each, three at a time (note on the CI run time, fourth round) |
-| the same with the project's gear integration | 104 to 141 s | the same nine points |
-| the whole CI run (.ci/run, 8 cores) | 9,968 s (9,903 s user, 65 s system), 23 min 43 s wall | the .ci/run named above, timed with /usr/bin/time |
+| trimmed | 48 conversions | 4,630 s |
+| agreement | 15 conversions, and front-end power-ups, comparator and array runs | 1,401 s |
+| convert | 9 conversions | 911 s |
+| supply | 9 conversions and 3 front-end power-ups | 826 s |
+| core_mismatch | 200 front-end power-ups | 493 s |
+| startup_ramp, startup_dip, startup | 45 | 543 s |
+| power | 1 gate-level conversion | 320 s |
+| trim_sweep, opamp_loop, headroom | 24 | 162 s |
+| faults of khutor_thermo | 15 | 62 s |
+| crossings, and the sar_cdac weight runs and fault | 8 | 72 s |
+| everything else: builds, pytest, the flow, DRC, LVS, extraction, Icarus, signoff | | 347 s |
 
-The CI run holds 69 d_cosim conversions (trimmed 48, supply 12, convert 9), one gate-level conversion (power), 50 mismatch samples of the front end, 36 start-up runs of the project's rows and 9 of the locked one, 6 loop runs, the trim sweep and headroom runs, the op-amp fault's 9 start-up reruns, the crossing case, and the array's DRC, LVS, extraction, three weight runs and its fault. signoff reports no CPU by run, so no split by bench is given. The conversions take most of it: 69 at 70 to 94 s alone is 4,800 to 6,500 s, and the machine ran about 20 processes on 8 cores for most of the run.
-
-The total is within the 10,000 s that CI may use, with little to spare. A 2-core machine would take about 83 minutes for the same CPU, inside the 2 h that CI allows. The conversion benches have 45 (convert), 60 (supply, power) and 100 minutes (trimmed) a run for such a machine. The earlier runs and what changed are in the note on the CI run time.
+A whole-macro conversion with the logic in d_cosim took 69 to 121 s of CPU in that run, 95 s on average, from the 150 us power-up with trapezoidal integration, chgtol 1e-16, xtrtol 7, 200 iterations a step and a 1 us bound. The 81 conversions took 7,679 s, four fifths of the CI. The benches have `minutes` for a 2-core machine: 45 (convert), 60 (supply, power, agreement) and 100 (trimmed). The earlier runs, what changed and what was tried and not taken are in the note on the CI run time.

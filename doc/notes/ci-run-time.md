@@ -77,3 +77,33 @@ The drawn array, the start-up rows and the crossings add to CI, so the conversio
 Trapezoidal integration was then run at the three corners and at -40, 27 and 125 C beside the gear deck. The gear decks read the codes of the CI run of 2026-12-25 (466, 600 and 795 at typical, 466, 599 and 793 at slow_cold, 466, 601 and 797 at fast_hot), which equal those of a 20 ns bound, and the trapezoidal decks read the same nine codes in 70 to 94 s of CPU against 104 to 141 s. The conversion decks now set `option method=trap` beside chgtol 1e-16. The looser chgtol and abstol were not taken, because the first is the setting that stopped a conversion before and the second loosens the charge balance of the floating top plates. The power deck keeps gear.
 
 The .ci/run of 2026-12-25 with the drawn array, the repaired front end, the start-up rows of the project's configuration and the crossing case took 9,968 s of CPU (9,903 s user, 65 s system) and 23 min 43 s on 8 cores, timed with /usr/bin/time, and ended SIGNOFF OPEN with every row that has a bench met. That is within the 10,000 s by 32 s. The levers left are conversions that share a power-up where only the supply changes (three a temperature in trimmed), fewer time points in the conversion window, and a check of abstol 1e-10 against the 20 ns reference, which cut a gear deck from 123 to 81 s of CPU in the scratch runs above.
+
+## Fifth round
+
+The model's agreement bench adds whole-macro conversions, and the logic's flow adds a routing run, so the CI had to give back more than its 32 s of margin. A .ci/run of a clean clone at 05b1921, with the logic's ready and the flow but without the model, ran while three other jobs shared the machine, with every ngspice run timed (a wrapper on PATH, not committed). It took 11,101 s of CPU and 42 min, and the power run stopped (note on the power deck's stop). By bench:
+
+| Bench | ngspice runs | CPU |
+|---|---|---|
+| trimmed | 48 conversions | 6,176 s |
+| supply | 9 conversions and 3 front-end power-ups | 1,226 s |
+| convert | 9 conversions | 996 s |
+| power | 1 gate-level conversion, stopped at 163.5 us | 732 s |
+| startup_ramp, startup_dip, startup, and the op-amp fault's reruns | 54 | 888 s |
+| core_mismatch | 200 front-end power-ups | 520 s |
+| trim_sweep, opamp_loop, headroom, crossings | 32 | 254 s |
+| everything else (builds, pytest, flow, DRC, LVS, extraction) | | 310 s |
+
+A conversion took 111 s in the convert bench, which started first, and 129 to 137 s in trimmed and supply, which ran five and three conversions side by side among up to 24 ngspice processes on 8 cores. Alone it takes about 95 s. So the crowding of the machine cost more than a third of the conversions' CPU.
+
+| Change | Effect |
+|---|---|
+| conversions one at a time within a bench (bench::convert_all) | at most one ngspice run a bench, so signoff's own jobs set the load |
+| `signoff run -j 4` on a machine of 4 cores or more | one conversion took 113.5 s alone and 115 to 128 s with 7 others beside it (scratch, typical -40 C, with the start-up of the note on ready through a supply dip) |
+| `option itl4=200` in the conversion decks, as in the start-up decks | a step may take 200 iterations before it is cut; all 66 power-ups of the conversions of that run ran through with it |
+| supply and agreement take the trim word from V_PTAT of a front-end power-up, as core_mismatch does | 6 conversions fewer; the word sets the gain only, and the agreement model applies whatever word the transistors are given |
+| trim_sweep bounds its step at 0.5 us in place of 50 ns | 17 s a run in place of about 25 s, the same V_PTAT within 1 uV at every code |
+| power deck trapezoidal with a 0.5 us bound and itl4 200 | 338 s alone, and it runs to the end |
+
+Looser tolerances were tried and not taken. xtrtol 10 gave a tenth fewer iterations, and at the nine convert points of the earlier logic it read the same codes with the top-plate residues within 15 uV (0.02 LSB), but with the logic's ready 5 of the 66 power-ups of that run stopped with "timestep too small" in the first 1x unit (power-up to 110 us of each deck, scratch), and xtrtol 14 stopped slow_cold 27 C during the conversion. chgtol 1e-15 with reltol 2e-4 cut a conversion by a third but read slow_cold 27 C one code low (599 against 600, whose input lies 0.13 LSB above its transition). abstol 1e-10 and reltol 5e-4 stopped in the power-up. A d_cosim delay of 0.5 ns in place of 2 ns saved 1% of the iterations, and 1 ns edges from the output bridges stopped in the power-up. KLU gave no gain, since the evaluation of the MOS models takes the time: a profile of a conversion (perf) gave 47% to the PSP model and 15% to the maths library under it, and the conversion without the 112 leakage dummy units took as long.
+
+The .ci/run of 2026-12-25 at e18801f, on a clean clone with these changes, the model's benches, the logic's bench, reset test and flow, and the bridge and comparator faults, took 9,766 s of CPU (9,665 s user, 101 s system) and 41 min 34 s on 8 cores, and gave SIGNOFF PASS for all three configurations. Its 81 conversions took 7,679 s, 95 s each on average; the README gives the split by bench. The levers left are the plan's power-ups shared by the conversions that differ only in supply (three a temperature in trimmed, about 30 power-ups of 9 s), shorter power-up ramps, and one ngspice process for the front-end operating points of a mismatch sample in place of four (about 1.4 s of start-up each).
