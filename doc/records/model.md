@@ -46,23 +46,23 @@ Each worst code is the last code of a group of 32. The step is larger than the 0
 
 ## Agreement
 
-benches/agreement.tcl converts the trim reading at 27 C and 1.2 V with the whole macro on transistors (the extracted array, the RTL logic in d_cosim), takes the trim word from the product's trim procedure, and converts at -40, 0, 40, 85 and 125 C and 1.2 V with that word. The model takes V_PTAT at the same five points and word from power-ups of the front end alone, the capacitances from the same AC run of the extracted array, and the comparator offset from a block run of sar_comparator at 27 C and 1.2 V (a ramp of 0.1 mV a clock on both inputs' 0.65 pF, read to 0.1 mV). Both codes are read through the product's transfer line.
+benches/agreement.tcl takes the trim reading at 27 C and 1.2 V as the ideal code of V_PTAT from a power-up of the front end alone at word 16, as core_mismatch does, takes the trim word from the product's trim procedure, and converts at -40, 0, 40, 85 and 125 C and 1.2 V with that word, with the whole macro on transistors (the extracted array, the RTL logic in d_cosim). The model takes V_PTAT at the same five points and word from power-ups of the front end alone, the capacitances from the same AC run of the extracted array, and the comparator offset from a block run of sar_comparator at 27 C and 1.2 V (a ramp of 0.1 mV a clock on both inputs' 0.65 pF, read to 0.1 mV). Both codes are read through the product's transfer line. The model applies whatever word the transistors are given, so the comparison does not depend on how the word was found.
 
-The figures below are from `signoff sim signoff/khutor_thermo.toml agreement --corner CORNER`, transistors with the extracted array and the model with the same array. The comparator's block run read an offset of 0.000 mV at every corner (within its 0.05 mV resolution).
+The figures below are from the .ci/run named in the README (transistors with the extracted array, and the model with the same array). The comparator's block run read an offset of 0.000 mV at every corner, within its 0.05 mV resolution. The bench took 1,401 s of CPU at the three corners together, nearly all of it in the 15 whole-macro conversions.
 
-| Corner | Trim reading | Trim word | delta_c (C) | CPU, user and system (s) | Wall time |
-|---|---|---|---|---|---|
-| typical | 601 | 15 | 0.5 | 737 | 8 min 9 s |
-| slow_cold | 600 | 16 | 0.0 | 740 | 8 min 29 s |
-| fast_hot | 602 | 15 | 0.5 | 674 | 7 min 43 s |
+| Corner | Trim reading | Trim word | delta_c (C) |
+|---|---|---|---|
+| typical | 600 | 16 | 0.5 |
+| slow_cold | 600 | 16 | 0.0 |
+| fast_hot | 602 | 15 | 0.5 |
 
 | Temperature (C) | Corner | V_PTAT, front end alone (V) | Transistors | Model |
 |---|---|---|---|---|
-| -40 | typical | 0.40888 | 465 | 465 |
-| 0 | typical | 0.47892 | 545 | 544 |
-| 40 | typical | 0.54898 | 624 | 624 |
-| 85 | typical | 0.62787 | 714 | 714 |
-| 125 | typical | 0.69801 | 794 | 794 |
+| -40 | typical | 0.41036 | 466 | 466 |
+| 0 | typical | 0.48066 | 547 | 546 |
+| 40 | typical | 0.55098 | 626 | 626 |
+| 85 | typical | 0.63016 | 716 | 717 |
+| 125 | typical | 0.70052 | 796 | 797 |
 | -40 | slow_cold | 0.41008 | 466 | 466 |
 | 0 | slow_cold | 0.48015 | 546 | 546 |
 | 40 | slow_cold | 0.55021 | 626 | 626 |
@@ -74,7 +74,7 @@ The figures below are from `signoff sim signoff/khutor_thermo.toml agreement --c
 | 85 | fast_hot | 0.62964 | 715 | 716 |
 | 125 | fast_hot | 0.70022 | 795 | 796 |
 
-At typical and fast_hot delta_c is 0.5 C, at the limit of the specification's 0.5 C. One code is the smallest difference two readings can have, and at 0 C the front end's V_PTAT lies 0.9 LSB above the transition into code 544 (1024 x 0.47892 / 0.9 = 544.9), so a shift of 0.1 LSB in the macro's own conversion decides that reading. At fast_hot the transistors read one code below the model at 85 and 125 C, the side to which the drivers' leakage from the tracking bus pulls them at ff and 125 C (crossing records), and the model has no leakage. Nearly all of the CPU goes to the six whole-macro conversions.
+At typical and fast_hot delta_c is 0.5 C, at the limit of the specification's 0.5 C. One code is the smallest difference two readings can have, and the readings that differ lie close to a transition: at typical, 0 C gives 1024 x 0.48066 / 0.9 = 546.9 LSB and 85 C gives 717.0 LSB, so a shift of 0.1 LSB in the macro's own conversion decides them. At fast_hot the transistors read one code below the model at 0, 85 and 125 C, the side to which the drivers' leakage from the tracking bus pulls them at ff and 125 C (crossing records), and the model has no leakage. The runs of the bench before the trim reading came from the front end, at 601, 600 and 602 with words 15, 16 and 15, gave the same delta_c of 0.5, 0.0 and 0.5 C.
 
 ## Not run
 
