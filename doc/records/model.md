@@ -74,7 +74,7 @@ The figures below are from the .ci/run named in the README (transistors with the
 | 85 | fast_hot | 0.62964 | 715 | 716 |
 | 125 | fast_hot | 0.70022 | 795 | 796 |
 
-At typical and fast_hot delta_c is 0.5 C, at the limit of the specification's 0.5 C. One code is the smallest difference two readings can have, and the readings that differ lie close to a transition: at typical, 0 C gives 1024 x 0.48066 / 0.9 = 546.9 LSB and 85 C gives 717.0 LSB, so a shift of 0.1 LSB in the macro's own conversion decides them. At fast_hot the transistors read one code below the model at 0, 85 and 125 C, the side to which the drivers' leakage from the tracking bus pulls them at ff and 125 C (crossing records), and the model has no leakage. The runs of the bench before the trim reading came from the front end, at 601, 600 and 602 with words 15, 16 and 15, gave the same delta_c of 0.5, 0.0 and 0.5 C.
+At typical and fast_hot delta_c is 0.5 C, at the limit of the specification's 0.5 C. One code is the smallest difference two readings can have, and the readings that differ lie close to a transition: at typical, 0 C gives 1024 x 0.48066 / 0.9 = 546.9 LSB and 85 C gives 717.0 LSB, so a shift of 0.1 LSB in the macro's own conversion decides them. At fast_hot the transistors read one code below the model at 85 and 125 C (and one above at 0 C), the side to which the drivers' leakage from the tracking bus pulls them at ff and 125 C (crossing records), and the model has no leakage. The runs of the bench before the trim reading came from the front end, at 601, 600 and 602 with words 15, 16 and 15, gave the same delta_c of 0.5, 0.0 and 0.5 C.
 
 ## Not run
 
