@@ -380,8 +380,8 @@ proc bench::raw_last_voltages {text} {
 }
 
 # compile SystemVerilog sources (relative to the project) with the kit's cell models into the
-# bench's folder, run the top module and return what it printed
-proc bench::icarus {name top sources {plusargs {}}} {
+# bench's folder; returns the program
+proc bench::compile {name top sources} {
     variable root
     set folder [bench::setting DIR]
     set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
@@ -402,17 +402,24 @@ proc bench::icarus {name top sources {plusargs {}}} {
             -l $kit/sg13g2_stdcell.v -l $kit/sg13g2_udp.v >& $log}]} {
         error "$name: iverilog failed: [string range [bench::read_file $log] 0 2000]"
     }
+    return $program
+}
 
-    # $fatal and $stop end vvp with a non-zero status
-    if {[catch {exec vvp -n $program {*}$plusargs 2>@1} output]} {
+# run a compiled program and return what it printed; $fatal and $stop end vvp with a
+# non-zero status, and an error line fails it too
+proc bench::run_program {name program args} {
+    if {[catch {exec vvp -n $program {*}$args 2>@1} output]} {
         error "$name: vvp failed: [string range $output end-2000 end]"
     }
-    foreach line [split $output \n] {
-        if {[regexp {^(FATAL|ERROR|VVP error)} $line]} {
-            error "$name: $line"
-        }
+    if {[regexp -line {^(FATAL|ERROR|VVP error|VVP ERROR).*$} $output line]} {
+        error "$name: $line"
     }
     return $output
+}
+
+# compile and run the top module once
+proc bench::icarus {name top sources {plusargs {}}} {
+    return [bench::run_program $name [bench::compile $name $top $sources] {*}$plusargs]
 }
 
 # the array's nodes as the model names them
@@ -504,33 +511,13 @@ proc bench::write_file {path text} {
     close $out
 }
 
-# compile the real-number model with a testbench in the bench's folder; iverilog's notes on
-# the kit's specify paths go to a log that is shown only on failure
+# the real-number model with a testbench, compiled once and run for each set of plusargs
 proc bench::model_program {name top sources} {
-    variable root
-    set folder [bench::setting DIR]
-    set program [file join $folder $name.vvp]
-    set command [list iverilog -g2012 -s $top -o $program [file join $root model khutor_thermo.sv]]
-    foreach source $sources {
-        lappend command [file join $root $source]
-    }
-    set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-    lappend command -l $kit/sg13g2_stdcell.v -l $kit/sg13g2_udp.v
-    if {[catch {exec {*}$command 2>@1} message]} {
-        error "iverilog failed on $top: [string range $message end-2000 end]"
-    }
-    return $program
+    return [bench::compile $name $top [linsert $sources 0 model/khutor_thermo.sv]]
 }
 
-# run a compiled model; $fatal and any other failure of vvp fail the bench
 proc bench::run_model {program params args} {
-    if {[catch {exec vvp -n $program +model_params=$params {*}$args 2>@1} output]} {
-        error "the model failed: [string range $output end-2000 end]"
-    }
-    if {[regexp -line {^(FATAL|ERROR|VVP ERROR).*$} $output line]} {
-        error "the model failed: $line"
-    }
-    return $output
+    return [bench::run_program model $program +model_params=$params {*}$args]
 }
 
 # transition levels printed as "transition CODE VOLTS", as a list for codes 1 to 1023
