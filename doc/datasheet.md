@@ -110,7 +110,7 @@ The typical column gives the typical corner's figure, or its range over temperat
 | Block | Size | Source |
 |---|---|---|
 | sar_cdac, drawn | 68.11 um x 95.60 um, 6,511 um2 | bounding box of layout/sar_cdac.py (array_area row) |
-| sar_logic, placed and routed | 118.0 um x 118.0 um die, 2,803 um2 of cells in 194 instances | routed layout of a run of the flow bench while designing (OpenROAD, ihp-sg13g2 platform); the CI run routes the same RTL with the same script |
+| sar_logic, placed and routed | 120.2 um x 120.2 um die, 3,017 um2 of cells (43% utilization) | routed layout of the flow bench in the CI run named in the README (OpenROAD, ihp-sg13g2 platform) |
 | ptat_frontend, sampler, drivers, comparator | not drawn | schematics only |
 
 ## Plots
