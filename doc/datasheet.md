@@ -115,7 +115,7 @@ The typical column gives the typical corner's figure, or its range over temperat
 
 ## Plots
 
-The plots are made by scripts/plots.py and `make plots` from the run folders of the CI run named in the README.
+The plots are made by scripts/plots.py and `make plots` (the first five) and by flow/layout_png.py (the routed logic) from the run folders of the CI run named in the README.
 
 ![Trimmed reading error against die temperature at the three corners and three supplies, transistors with the extracted array](plots/trimmed_error.png)
 
