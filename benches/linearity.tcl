@@ -22,7 +22,9 @@ puts "dnl_511_lsb = [format %.4f [lindex [dict get $result dnl] 510]]"
 
 # table for the datasheet's plot: each code's width error and the error of its lower transition
 set rows [list "code,dnl_lsb,inl_lsb"]
-foreach dnl [dict get $result dnl] inl [lrange [dict get $result inl] 0 end-1] code [lsearch -all [lrepeat 1022 x] x] {
-    lappend rows "[expr {$code + 1}],[format %.5f $dnl],[format %.5f $inl]"
+for {set index 0} {$index < 1022} {incr index} {
+    set dnl [lindex [dict get $result dnl] $index]
+    set inl [lindex [dict get $result inl] $index]
+    lappend rows "[expr {$index + 1}],[format %.5f $dnl],[format %.5f $inl]"
 }
 bench::write_file [file join $folder linearity.csv] "[join $rows \n]\n"
