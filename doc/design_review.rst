@@ -59,7 +59,7 @@ Findings of the first review
      - About 137 whole-macro conversions with transistor logic took 34 minutes or more on 8 cores before DRC, LVS, the flow and faults.
      - serious
      - Transistor-level logic in convert and power only, RTL logic in d_cosim with kit-cell drivers in the trim benches, and power from one conversion plus idle clocks.
-     - CPU time per conversion of both kinds and the whole CI time, recorded in the README. Result: after finding F4 the convert bench also runs the logic in d_cosim, and only the power bench keeps the gate netlist. One d_cosim conversion from the power-up took 69 to 121 s of CPU, 95 s on average, and the whole CI run, with 81 conversions, the model's benches and the flow, 9,766 s of CPU and 41 min 34 s on 8 cores with at most 4 simulations at once (the CI run named in the README; the runs of 2026-12-25 before the model took 8,733 s and 9,968 s, and on 2026-12-24 the last took 28,218 s and the first 58,175 s).
+     - CPU time per conversion of both kinds and the whole CI time, recorded in the README. Result: after finding F4 the convert bench also runs the logic in d_cosim, and only the power bench keeps the gate netlist. One d_cosim conversion from the power-up took 67 to 114 s of CPU, 90 s on average, and the whole CI run, with 81 conversions, the model's benches and the flow, 9,316 s of CPU and 39 min 35 s on 8 cores with at most 4 simulations at once (the CI run named in the README; the runs of 2026-12-25 before the model took 8,733 s and 9,968 s, and on 2026-12-24 the last took 28,218 s and the first 58,175 s).
    * - R10
      - Output-leg mismatch at 0.29 V of headroom moved with temperature after trim, so the worst of 50 samples reached 3.6 K.
      - serious
@@ -152,7 +152,7 @@ The first whole circuit was reviewed from its CI runs and scratch runs, and the 
      - The CI took 28,218 s of CPU, about 4 h on 2 cores, past CI's 2 h.
      - serious
      - The RTL logic in convert, xtrtol 7, a 1 us bound with codes checked against a 20 ns bound at three corners and three temperatures, trapezoidal integration checked the same way, one thread a run, no shared reading, the supply shift from the residues, `minutes` on the long benches.
-     - The whole CI run, timed with /usr/bin/time. Result: 9,766 s of CPU with the model's linearity and agreement benches, the logic's bench, reset test and flow, and two more faults added (CI run named in the README), within 10,000 s. For that, the benches run their conversions one at a time and signoff at most 4 simulations at once, the supply and agreement benches take their trim word from a front-end power-up, the trim sweep's step bound is 0.5 us and the conversion and power decks allow 200 iterations a step (note on the CI run time, fifth round). Trapezoidal integration read the nine convert codes of the gear decks in 70 to 94 s against 104 to 141 s.
+     - The whole CI run, timed with /usr/bin/time. Result: 9,316 s of CPU with the model's linearity and agreement benches, the logic's bench, reset test and flow, and two more faults added (CI run named in the README), within 10,000 s. For that, the benches run their conversions one at a time and signoff at most 4 simulations at once, the supply and agreement benches take their trim word from a front-end power-up, the trim sweep's step bound is 0.5 us and the conversion and power decks allow 200 iterations a step (note on the CI run time, fifth round). Trapezoidal integration read the nine convert codes of the gear decks in 70 to 94 s against 104 to 141 s.
    * - F5
      - The output mirror reads 1.28 K low at 125 C and 1.08 V, most of the worst trimmed error.
      - serious
@@ -177,7 +177,7 @@ The first whole circuit was reviewed from its CI runs and scratch runs, and the 
      - The CPU budget counted conversions at a time per conversion not measured on an idle core, and a trimmed run a corner could pass the default 30 minutes on a slow machine.
      - serious
      - Measure one conversion on an idle core, count every run with the fault reruns, and set `minutes` on the long benches.
-     - The README's CPU table. Result: 95 s a d_cosim conversion on average in the CI run, 9,766 s for the whole CI; convert has 45 minutes a run, supply, power and agreement 60, trimmed 100.
+     - The README's CPU table. Result: 90 s a d_cosim conversion on average in the CI run, 9,316 s for the whole CI; convert has 45 minutes a run, supply, power and agreement 60, trimmed 100.
    * - P4
      - A start-up run that ends shortly after the ramp can end between two collapses.
      - serious

@@ -26,7 +26,7 @@ The pins, the transfer line, the timing and the trim are given in the datasheet 
 
 ## Results
 
-The table is signoff's spec/table.md from the .ci/run of 2026-12-25 at commit e18801f, on a clean clone with ../shared beside it and an empty HOME (`signoff run -j 4 signoff/khutor_thermo.toml`). Its verdict is SIGNOFF PASS: lock 2 of 2, every row of the specification met, and the three planted faults (op-amp inputs swapped, bridge sized by 32, comparator decision inverted) each fail their row. The same run gave SIGNOFF PASS for signoff/sar_cdac.toml (DRC, LVS, extraction, the lsb_weight row at three corners and the layout fault) and for signoff/crossings.toml. signoff/pending lists the design items that stay open.
+The table is signoff's spec/table.md from the .ci/run of 2026-12-25 at commit bd01f88, on a clean clone with ../shared beside it and an empty HOME (`signoff run -j 4 signoff/khutor_thermo.toml`). Its verdict is SIGNOFF PASS: lock 2 of 2, every row of the specification met, and the three planted faults (op-amp inputs swapped, bridge sized by 32, comparator decision inverted) each fail their row. The same run gave SIGNOFF PASS for signoff/sar_cdac.toml (DRC, LVS, extraction, the lsb_weight row at three corners and the layout fault) and for signoff/crossings.toml. signoff/pending lists the design items that stay open.
 
 The sampler, drivers, comparator and front end are simulated from their schematics with estimated wire loads, and the bridge-capacitor array from its extracted layout, in every row that converts: the cells.spice of each convert, trimmed, supply, agreement and power run holds the flat extracted sar_cdac, while signoff's status column still says "on the schematic" for those rows. The phase margin and the core's operating points are schematic only. The DNL row comes from the model with the capacitance matrix of the extracted array, measured at each corner, and the agreement row compares the model with the whole macro. The whole-macro conversions run the logic from its RTL in d_cosim with kit cells on every pin, and the power row runs the logic's gate netlist on the kit's cells. The flow rows come from the routed logic (OpenROAD, ihp-sg13g2 platform).
 
@@ -91,22 +91,22 @@ Every test (pytest, tcltest and `signoff run` on each configuration in signoff/)
 
 ## CPU time
 
-The .ci/run named above took 9,766 s of CPU (9,665 s user, 101 s system) and 41 min 34 s on 8 cores, timed with /usr/bin/time, within the 10,000 s that CI may use. signoff runs at most 4 simulations at once (`-j 4`, set in the Makefile), because a conversion takes about 8% more CPU beside 7 others than alone, and every bench runs its conversions one at a time. A 2-core machine would take about 82 minutes for the same CPU, inside the 2 h that CI allows.
+The .ci/run named above took 9,316 s of CPU (9,218 s user, 98 s system) and 39 min 35 s on 8 cores, timed with /usr/bin/time, within the 10,000 s that CI may use. signoff runs at most 4 simulations at once (`-j 4`, set in the Makefile), because a conversion takes about 8% more CPU beside 7 others than alone, and every bench runs its conversions one at a time. A 2-core machine would take about 78 minutes for the same CPU, inside the 2 h that CI allows.
 
 The CPU of each ngspice run of that CI was taken by a wrapper on PATH around ngspice, outside the clone:
 
 | Bench | ngspice runs | CPU |
 |---|---|---|
-| trimmed | 48 conversions | 4,630 s |
-| agreement | 15 conversions, and front-end power-ups, comparator and array runs | 1,401 s |
-| convert | 9 conversions | 911 s |
-| supply | 9 conversions and 3 front-end power-ups | 826 s |
-| core_mismatch | 200 front-end power-ups | 493 s |
-| startup_ramp, startup_dip, startup | 45 | 543 s |
-| power | 1 gate-level conversion | 320 s |
-| trim_sweep, opamp_loop, headroom | 24 | 162 s |
-| faults of khutor_thermo | 15 | 62 s |
-| crossings, and the sar_cdac weight runs and fault | 8 | 72 s |
-| everything else: builds, pytest, the flow, DRC, LVS, extraction, Icarus, signoff | | 347 s |
+| trimmed | 48 conversions | 4,295 s |
+| agreement | 15 conversions, and front-end power-ups, comparator and array runs | 1,437 s |
+| convert | 9 conversions | 867 s |
+| supply | 9 conversions and 3 front-end power-ups | 807 s |
+| core_mismatch | 200 front-end power-ups | 434 s |
+| startup_ramp, startup_dip, startup | 45 | 566 s |
+| power | 1 gate-level conversion | 319 s |
+| trim_sweep, opamp_loop, headroom | 24 | 137 s |
+| faults of khutor_thermo | 15 | 65 s |
+| crossings, and the sar_cdac weight runs and fault | 8 | 55 s |
+| everything else: builds, pytest, the flow, DRC, LVS, extraction, Icarus, signoff | | 335 s |
 
-A whole-macro conversion with the logic in d_cosim took 69 to 121 s of CPU in that run, 95 s on average, from the 150 us power-up with trapezoidal integration, chgtol 1e-16, xtrtol 7, 200 iterations a step and a 1 us bound. The 81 conversions took 7,679 s, four fifths of the CI. The benches have `minutes` for a 2-core machine: 45 (convert), 60 (supply, power, agreement) and 100 (trimmed). The earlier runs, what changed and what was tried and not taken are in the note on the CI run time.
+A whole-macro conversion with the logic in d_cosim took 67 to 114 s of CPU in that run, 90 s on average, from the 150 us power-up with trapezoidal integration, chgtol 1e-16, xtrtol 7, 200 iterations a step and a 1 us bound. The 81 conversions took 7,323 s, four fifths of the CI. The run before it, at e18801f with the same decks, gave the same table in 9,766 s. The benches have `minutes` for a 2-core machine: 45 (convert), 60 (supply, power, agreement) and 100 (trimmed). The earlier runs, what changed and what was tried and not taken are in the note on the CI run time.

@@ -106,4 +106,4 @@ A conversion took 111 s in the convert bench, which started first, and 129 to 13
 
 Looser tolerances were tried and not taken. xtrtol 10 gave a tenth fewer iterations, and at the nine convert points of the earlier logic it read the same codes with the top-plate residues within 15 uV (0.02 LSB), but with the logic's ready 5 of the 66 power-ups of that run stopped with "timestep too small" in the first 1x unit (power-up to 110 us of each deck, scratch), and xtrtol 14 stopped slow_cold 27 C during the conversion. chgtol 1e-15 with reltol 2e-4 cut a conversion by a third but read slow_cold 27 C one code low (599 against 600, whose input lies 0.13 LSB above its transition). abstol 1e-10 and reltol 5e-4 stopped in the power-up. A d_cosim delay of 0.5 ns in place of 2 ns saved 1% of the iterations, and 1 ns edges from the output bridges stopped in the power-up. KLU gave no gain, since the evaluation of the MOS models takes the time: a profile of a conversion (perf) gave 47% to the PSP model and 15% to the maths library under it, and the conversion without the 112 leakage dummy units took as long.
 
-The .ci/run of 2026-12-25 at e18801f, on a clean clone with these changes, the model's benches, the logic's bench, reset test and flow, and the bridge and comparator faults, took 9,766 s of CPU (9,665 s user, 101 s system) and 41 min 34 s on 8 cores, and gave SIGNOFF PASS for all three configurations. Its 81 conversions took 7,679 s, 95 s each on average; the README gives the split by bench. The levers left are the plan's power-ups shared by the conversions that differ only in supply (three a temperature in trimmed, about 30 power-ups of 9 s), shorter power-up ramps, and one ngspice process for the front-end operating points of a mismatch sample in place of four (about 1.4 s of start-up each).
+The .ci/run of 2026-12-25 at e18801f, on a clean clone with these changes, the model's benches, the logic's bench, reset test and flow, and the bridge and comparator faults, took 9,766 s of CPU (9,665 s user, 101 s system) and 41 min 34 s on 8 cores, and gave SIGNOFF PASS for all three configurations. The run at bd01f88, with the same decks and one Icarus procedure in place of two, gave the same table in 9,316 s (9,218 s user, 98 s system) and 39 min 35 s. Its 81 conversions took 7,323 s, 90 s each on average; the README gives the split by bench. The levers left are the plan's power-ups shared by the conversions that differ only in supply (three a temperature in trimmed, about 30 power-ups of 9 s), shorter power-up ramps, and one ngspice process for the front-end operating points of a mismatch sample in place of four (about 1.4 s of start-up each).

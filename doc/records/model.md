@@ -48,7 +48,7 @@ Each worst code is the last code of a group of 32. The step is larger than the 0
 
 benches/agreement.tcl takes the trim reading at 27 C and 1.2 V as the ideal code of V_PTAT from a power-up of the front end alone at word 16, as core_mismatch does, takes the trim word from the product's trim procedure, and converts at -40, 0, 40, 85 and 125 C and 1.2 V with that word, with the whole macro on transistors (the extracted array, the RTL logic in d_cosim). The model takes V_PTAT at the same five points and word from power-ups of the front end alone, the capacitances from the same AC run of the extracted array, and the comparator offset from a block run of sar_comparator at 27 C and 1.2 V (a ramp of 0.1 mV a clock on both inputs' 0.65 pF, read to 0.1 mV). Both codes are read through the product's transfer line. The model applies whatever word the transistors are given, so the comparison does not depend on how the word was found.
 
-The figures below are from the .ci/run named in the README (transistors with the extracted array, and the model with the same array). The comparator's block run read an offset of 0.000 mV at every corner, within its 0.05 mV resolution. The bench took 1,401 s of CPU at the three corners together, nearly all of it in the 15 whole-macro conversions.
+The figures below are from the .ci/run named in the README (transistors with the extracted array, and the model with the same array). The comparator's block run read an offset of 0.000 mV at every corner, within its 0.05 mV resolution. The bench took 1,437 s of CPU at the three corners together, nearly all of it in the 15 whole-macro conversions.
 
 | Corner | Trim reading | Trim word | delta_c (C) |
 |---|---|---|---|
