@@ -1,4 +1,4 @@
-opamp_loop: phase margin of the ptat core loop through the Miller op-amp, run by benches/opamp_loop.tcl
+opamp_loop: loop gain of the ptat core loop through the Miller op-amp, run by benches/opamp_loop.tcl
 
 .include ../spice/ptat_frontend.spice
 
@@ -37,19 +37,12 @@ set num_threads=1
 * the operating point below starts from
 option rshunt=1e20
 
-* operating point: V_PTAT near the line and the branch tops balanced
+* operating point, which the bench checks against the line and for balanced branch tops
 op
 setplot const
 let vptat_op = op1.vptat
 let line_op = op1.line
 let balance_op = abs(op1.va - op1.vb)
-let healthy = 1
-if abs(vptat_op - line_op) > 0.05*line_op
-  let healthy = 0
-end
-if balance_op > 2e-3
-  let healthy = 0
-end
 print vptat_op line_op balance_op
 
 * voltage injection
@@ -67,36 +60,7 @@ ac dec 20 10 1g
 let iload = -i(vinj)
 let ti = (1 - iload)/iload
 let tloop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let mag = abs(tloop)
-let phase = 180/pi*cph(tloop)
-
-* stabilising sign: the loop gain must be real and positive at low frequency
-let margin = -180
-let positive = 0
-if real(tloop[0]) > 0
-  let positive = 1
-end
-if const.healthy * positive > 0
-  let margin = 0
-  let n = length(mag)
-  let k = 1
-  let found = 0
-  while k < n
-    if found = 0
-      if mag[k] < 1
-        let fraction = ln(mag[k-1])/(ln(mag[k-1]) - ln(mag[k]))
-        let margin = 180 + phase[k-1] + fraction*(phase[k] - phase[k-1])
-        let found = 1
-        let fc = frequency[k-1]*exp(fraction*ln(frequency[k]/frequency[k-1]))
-        print fc
-      end
-    end
-    let k = k + 1
-  end
-end
-let dc_gain = mag[0]
-print dc_gain
-echo pm_deg = $&margin
+wrdata loop_gain.txt real(tloop) imag(tloop)
 .endc
 
 .end

@@ -42,20 +42,23 @@ proc bench::launch {name text} {
     set folder [bench::setting DIR]
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
+    set notes [file join $folder $name.err]
     set out [open $deck w]
     puts -nonewline $out $text
     close $out
-    set channel [open |[list ngspice -b $deck >& $log] w]
-    return [list $channel $deck $log]
+    # ngspice's notes on stderr would otherwise land in the middle of printed values
+    set channel [open |[list ngspice -b $deck > $log 2> $notes] w]
+    return [list $channel $deck $log $notes]
 }
 
 proc bench::finish {job} {
-    lassign $job channel deck log
+    lassign $job channel deck log notes
     set status [catch {close $channel} message]
     set output [bench::read_file $log]
     if {$status} {
         error "ngspice failed on $deck: [string range $message 0 200]"
     }
+    bench::check_log [bench::read_file $notes] $notes
     bench::check_log $output $log
     return $output
 }
@@ -377,6 +380,137 @@ proc bench::raw_last_voltages {text} {
         }
     }
     return $found
+}
+
+# A power-up reaches the self-biased core's operating point where Newton, gmin and source
+# stepping miss it (note on the front-end operating points). The circuit's voltages at its
+# last point come back as .nodeset lines, from which an operating point converges at once.
+# The circuit ramps its own supplies; nodes named in `skip` are left to the solver, and
+# `setup` holds control lines ahead of the transient.
+proc bench::powerup_nodesets {name circuit stop {skip {}} {setup {}}} {
+    set raw [file join [bench::setting DIR] $name.raw]
+    set body "$circuit\n.control\nset num_threads=1\nset filetype=ascii\nsave all\n$setup\n"
+    append body "tran 0.1u $stop [expr {$stop - 0.5e-6}] 1u uic\nwrite $raw\n.endc\n"
+    bench::simulate $name [bench::deck "$name: power-up along the supply ramp" $body]
+    set nodesets {}
+    dict for {node volts} [bench::raw_last_voltages [bench::read_file $raw]] {
+        # internal nodes of the kit's devices carry a '#'
+        if {[string first # $node] < 0 && $node ni $skip} {
+            lappend nodesets ".nodeset v($node)=$volts"
+        }
+    }
+    return [join $nodesets \n]
+}
+
+# Stability figures of a loop gain T from ngspice's wrdata of real(T) and imag(T) (frequency,
+# real, frequency, imaginary on each line): the first unity crossing, the least phase margin at
+# any unity crossing, the least gain margin at any crossing of -180 degrees (or -540, and so
+# on), and the closed-loop peak, max |T / (1 + T)| against its value at the lowest frequency.
+proc bench::loop_margins {text} {
+    set points {}
+    foreach line [split [string trim $text] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 4} {
+            error "loop gain line '$line' has not 4 fields"
+        }
+        foreach field $fields {
+            if {![bench::is_number $field]} {
+                error "loop gain value '$field' is not a number"
+            }
+        }
+        lassign $fields frequency real other imaginary
+        if {$frequency != $other} {
+            error "loop gain line '$line' has two frequencies"
+        }
+        lappend points [list $frequency $real $imaginary]
+    }
+    if {[llength $points] < 2} {
+        error "a loop gain needs two points or more, not [llength $points]"
+    }
+
+    # magnitude and phase unwrapped from the lowest frequency, in degrees
+    set pi [expr {acos(-1)}]
+    set curve {}
+    set previous ""
+    foreach point $points {
+        lassign $point frequency real imaginary
+        set phase [expr {atan2($imaginary, $real) * 180 / $pi}]
+        if {$previous ne ""} {
+            set phase [expr {$phase - 360 * round(($phase - $previous) / 360.0)}]
+        }
+        set magnitude [expr {hypot($real, $imaginary)}]
+        set closed [expr {$magnitude / hypot(1 + $real, $imaginary)}]
+        lappend curve [list $frequency $magnitude $phase $closed]
+        set previous $phase
+    }
+    lassign [lindex $curve 0] low magnitude phase closed_low
+    if {[lindex $points 0 1] <= 0} {
+        error "the loop gain at [lindex $points 0 0] Hz is not real and positive: the loop has the destabilising sign"
+    }
+    if {$magnitude <= 1} {
+        error "the loop gain at $low Hz is $magnitude, below unity"
+    }
+
+    set crossover ""
+    set phase_margin ""
+    set gain_margin ""
+    set peak 0.0
+    foreach before [lrange $curve 0 end-1] after [lrange $curve 1 end] {
+        lassign $before f0 m0 p0 c0
+        lassign $after f1 m1 p1 c1
+        set peak [expr {max($peak, $c1 / $closed_low)}]
+        # unity crossing, interpolated on log magnitude
+        if {($m0 - 1) * ($m1 - 1) < 0} {
+            set fraction [expr {log($m0) / (log($m0) - log($m1))}]
+            set margin [expr {180 + $p0 + $fraction * ($p1 - $p0)}]
+            if {$crossover eq ""} {
+                set crossover [expr {$f0 * exp($fraction * log($f1 / $f0))}]
+            }
+            if {$phase_margin eq "" || $margin < $phase_margin} {
+                set phase_margin $margin
+            }
+        }
+        # crossing of an odd multiple of -180 degrees, interpolated on phase
+        set band0 [expr {floor(($p0 + 180) / 360.0)}]
+        set band1 [expr {floor(($p1 + 180) / 360.0)}]
+        if {$band0 != $band1} {
+            set edge [expr {360 * max($band0, $band1) - 180}]
+            set fraction [expr {($edge - $p0) / ($p1 - $p0)}]
+            set margin [expr {-20 * (log10($m0) + $fraction * (log10($m1) - log10($m0)))}]
+            if {$gain_margin eq "" || $margin < $gain_margin} {
+                set gain_margin $margin
+            }
+        }
+    }
+    if {$crossover eq ""} {
+        error "the loop gain never falls through unity up to [lindex $curve end 0] Hz"
+    }
+    if {$gain_margin eq ""} {
+        error "the loop's phase never reaches -180 degrees up to [lindex $curve end 0] Hz"
+    }
+    return [dict create dc_gain [lindex $curve 0 1] fc $crossover pm_deg $phase_margin \
+        gm_db $gain_margin peak $peak]
+}
+
+# 3 sigma in C of a trimmed reading's noise: the reading's own, and the trim reading's, which
+# the one-point trim turns into a gain error that grows with absolute temperature. Volts rms
+# become kelvin through the transfer line's 2 LSB/K of 0.9 V / 1024.
+proc bench::trimmed_noise {reading_volts reading_celsius trim_volts trim_celsius} {
+    foreach number [list $reading_volts $reading_celsius $trim_volts $trim_celsius] {
+        if {![bench::is_number $number]} {
+            error "'$number' is not a number"
+        }
+    }
+    if {$reading_volts < 0 || $trim_volts < 0} {
+        error "a noise of $reading_volts or $trim_volts V rms is no noise"
+    }
+    if {$reading_celsius <= -273.15 || $trim_celsius <= -273.15} {
+        error "$reading_celsius or $trim_celsius C is no temperature"
+    }
+    set kelvin_per_volt [expr {1024 / 0.9 / 2}]
+    set reading [expr {$reading_volts * $kelvin_per_volt}]
+    set trim [expr {$trim_volts * $kelvin_per_volt * ($reading_celsius + 273.15) / ($trim_celsius + 273.15)}]
+    return [expr {3 * hypot($reading, $trim)}]
 }
 
 # compile SystemVerilog sources (relative to the project) with the kit's cell models into the

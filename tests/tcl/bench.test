@@ -112,6 +112,18 @@ test launch-both "two decks run at once and both print" -setup {
     removeDirectory side_by_side
 } -match glob -result {1.0*e+00 2.0*e+00}
 
+test launch-notes "a note that ngspice writes to stderr stays out of the printed values" -setup {
+    set saved_dir [array get ::env SIGNOFF_DIR]
+    set ::env(SIGNOFF_DIR) [makeDirectory notes]
+} -body {
+    set output [bench::finish [bench::launch notes "* notes\nR1 a 0 1k\nI1 0 a 1m\n.control\nop\nlet level = v(a)\nshell ls /no_such_folder_for_the_note\nprint level\n.endc\n.end\n"]]
+    list [bench::value [bench::values $output] level] [string match *no_such_folder* $output]
+} -cleanup {
+    unset ::env(SIGNOFF_DIR)
+    array set ::env $saved_dir
+    removeDirectory notes
+} -match glob -result {1.0*e+00 0}
+
 test launch-error "a deck that ngspice rejects fails" -setup {
     set saved_dir [array get ::env SIGNOFF_DIR]
     set ::env(SIGNOFF_DIR) [makeDirectory rejected]
@@ -189,6 +201,106 @@ test raw-garbled "a value that is no number fails" -body {
 test raw-missing "text that is no raw file fails" -body {
     bench::raw_last_voltages "ngspice stopped\n"
 } -returnCodes error -result {not an ngspice ASCII raw file}
+
+# stability figures of a loop gain
+
+# wrdata lines of T = gain / (1 + j f / pole)^3, 100 points a decade
+proc cubic_loop {gain pole} {
+    set text ""
+    for {set i 0} {$i <= 600} {incr i} {
+        set f [expr {10 ** (-2 + $i / 100.0)}]
+        set x [expr {$f / $pole}]
+        set re 1.0
+        set im 0.0
+        for {set k 0} {$k < 3} {incr k} {
+            lassign [list [expr {$re - $im * $x}] [expr {$re * $x + $im}]] re im
+        }
+        set d [expr {$re * $re + $im * $im}]
+        append text "$f [expr {$gain * $re / $d}] $f [expr {-$gain * $im / $d}]\n"
+    }
+    return $text
+}
+
+# wrdata lines from {frequency magnitude degrees} points
+proc polar_loop {points} {
+    set text ""
+    foreach point $points {
+        lassign $point f magnitude degrees
+        set radians [expr {$degrees * acos(-1) / 180}]
+        append text "$f [expr {$magnitude * cos($radians)}] $f [expr {$magnitude * sin($radians)}]\n"
+    }
+    return $text
+}
+
+proc rounded {figures} {
+    dict map {name value} $figures {format %.3g $value}
+}
+
+test loop-known "4 / (1 + jf)^3: crossover 1.233, 27.1 degrees, 6.02 dB, peak 3.02" -body {
+    rounded [bench::loop_margins [cubic_loop 4 1]]
+} -result {dc_gain 4 fc 1.23 pm_deg 27.1 gm_db 6.02 peak 3.02}
+
+test loop-scaled "the crossover scales with the pole and the margins grow as the gain falls" -body {
+    rounded [bench::loop_margins [cubic_loop 2 10]]
+} -result {dc_gain 2 fc 7.66 pm_deg 67.6 gm_db 12 peak 1.5}
+
+test loop-gain-worst "the least gain margin of two phase crossings, in either order" -body {
+    set early [polar_loop {{10 10 0} {100 2 -90} {1000 0.5 -170} {2000 0.5 -190} {3000 0.25 -170} {4000 0.25 -190} {8000 0.1 -200}}]
+    set late [polar_loop {{10 10 0} {100 2 -90} {1000 0.25 -170} {2000 0.25 -190} {3000 0.5 -170} {4000 0.5 -190} {8000 0.1 -200}}]
+    list [format %.2f [dict get [bench::loop_margins $early] gm_db]] [format %.2f [dict get [bench::loop_margins $late] gm_db]]
+} -result {6.02 6.02}
+
+test loop-phase-worst "the least phase margin of two unity crossings, and the first crossing's frequency" -body {
+    set early [polar_loop {{10 10 0} {100 1.2 -150} {200 0.8 -150} {300 1.2 -100} {400 0.8 -100} {800 0.1 -200}}]
+    set late [polar_loop {{10 10 0} {100 1.2 -100} {200 0.8 -100} {300 1.2 -150} {400 0.8 -150} {800 0.1 -200}}]
+    set first [bench::loop_margins $early]
+    set second [bench::loop_margins $late]
+    list [format %.0f [dict get $first pm_deg]] [format %.0f [dict get $second pm_deg]] \
+        [format %.0f [dict get $first fc]] [format %.0f [dict get $second fc]]
+} -result {30 30 137 137}
+
+test loop-sign "a loop gain that is negative at low frequency fails" -body {
+    bench::loop_margins [polar_loop {{10 10 180} {100 2 90} {1000 0.1 0}}]
+} -returnCodes error -match glob -result {*destabilising sign}
+
+test loop-no-crossover "a loop gain whose phase never reaches -180 degrees fails" -body {
+    bench::loop_margins [polar_loop {{10 10 0} {100 0.9 -90} {1000 0.1 -90}}]
+} -returnCodes error -match glob -result {*never reaches -180*}
+
+test loop-garbled "a line that is not four numbers fails" -body {
+    bench::loop_margins "10 5 10 0\n100 nan 100 -1\n"
+} -returnCodes error -match glob -result {*not a number}
+
+test loop-short "a line of three fields fails" -body {
+    bench::loop_margins "10 5 10 0\n100 1 -1\n"
+} -returnCodes error -match glob -result {*has not 4 fields}
+
+test loop-missing "no loop gain fails" -body {
+    bench::loop_margins ""
+} -returnCodes error -match glob -result {*two points or more*}
+
+# noise of a trimmed reading
+
+test noise-reading "one LSB rms in the reading alone is 1.5 C at 3 sigma" -body {
+    format %.4f [bench::trimmed_noise [expr {0.9 / 1024}] 125 0 27]
+} -result 1.5000
+
+test noise-trim "one LSB rms in the trim reading alone grows by 398.15 / 300.15 at 125 C" -body {
+    format %.4f [bench::trimmed_noise 0 125 [expr {0.9 / 1024}] 27]
+} -result 1.9898
+
+test noise-both-orders "reading and trim noise are not interchangeable" -body {
+    set lsb [expr {0.9 / 1024}]
+    list [format %.4f [bench::trimmed_noise $lsb 125 [expr {2 * $lsb}] 27]] [format %.4f [bench::trimmed_noise [expr {2 * $lsb}] 125 $lsb 27]]
+} -result {4.2528 3.5999}
+
+test noise-garbled "a noise that is no number fails" -body {
+    bench::trimmed_noise 1e-3x 125 1e-3 27
+} -returnCodes error -result {'1e-3x' is not a number}
+
+test noise-negative "a negative noise fails" -body {
+    bench::trimmed_noise -1e-3 125 1e-3 27
+} -returnCodes error -match glob -result {*is no noise}
 
 # the product's trim procedure, through its command line
 

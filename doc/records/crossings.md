@@ -13,13 +13,15 @@ The front-end benches (startup, opamp_loop, trim_sweep) also run at -40 and 125 
 
 ## Results
 
-The runs below were made on 2026-12-25 with `signoff sim benches/records/crossings.toml BENCH --corner ...`, each bench at all four corners: the front-end benches at the merged commit that also carries this record's first part, the comparator and converter benches with the present comparator and the drawn array. Figures are the worst of each corner.
+The runs below were made with `signoff sim benches/records/crossings.toml BENCH --corner ...`, each bench at all four corners: the front-end benches on 2026-12-26 with the present op-amp, whose second-stage sinks take a filtered bias, and the comparator and converter benches on 2026-12-25 with the present comparator and the drawn array. Figures are the worst of each corner.
 
 | Bench and row | slow_cold_low | fast_hot_low | slow_mos_fast_passives | fast_mos_slow_passives | Limit | Result |
 |---|---|---|---|---|---|---|
-| startup, settle_us (-40 and 125 C) | 15.31 | 5.35 | 12.35 | 7.22 | at most 50 us | met |
-| opamp_loop, pm_deg (-40 and 125 C) | 68.9 | 71.9 | 64.9 | 76.1 | at least 55 deg | met |
-| trim_sweep, min_step_pct (-40 and 125 C) | 0.286 | 0.289 | 0.286 | 0.293 | at least 0 % | met |
+| startup, settle_us (-40 and 125 C) | 37.85 | 24.75 | 32.25 | 31.05 | at most 50 us | met |
+| opamp_loop, pm_deg (-40 and 125 C) | 66.5 | 68.4 | 64.3 | 70.7 | at least 55 deg | met |
+| opamp_loop, gm_db (-40 and 125 C) | 28.2 | 27.5 | 26.4 | 29.0 | at least 10 dB | met |
+| opamp_loop, peak (-40 and 125 C) | 1.020 | 1.017 | 1.030 | 1.010 | at most 1.3 | met |
+| trim_sweep, min_step_pct (-40 and 125 C) | 0.286 | 0.290 | 0.287 | 0.293 | at least 0 % | met |
 | comparator_offset, offset_mv | -0.0001 | -0.0001 | -0.0001 | -0.0001 | within 1.16 mV | met |
 | comparator_decision, decision_ns | 109.5 | 179.5 | 109.0 | 47.8 | at most 400 ns | met |
 | sar_block, code_error_lsb | -0.25 to +0.06 | -0.99 to -0.25 | -0.25 to +0.06 | +0.01 to +0.75 | within 2 LSB | met |
