@@ -189,3 +189,21 @@ The first whole circuit was reviewed from its CI runs and scratch runs, and the 
      - In idle a high start begins a conversion, and a ready from the front end holds the sequence idle while the core is down.
      - The logic bench, and a record of the whole macro through a dip. Result: the logic takes ready through two flip-flops, and the logic bench covers the held start after power-up, ready low in idle and at E5, E9 and E10, start pulses while ready is low, and conversions resuming with start held, with 0 failures (CI run named in the README). In the dip record at typical and 27 C the held start resumes the conversions by itself, but the front end's ready, which follows the core running, stays high through the 1 us dip to half, and the first conversion after the dip samples a V_PTAT that still rings and gives a done with code 473 against 601 (`make record-dip`, schematic; dip records and the design note on ready through a supply dip). A start-up whose ready waits on a copy of the core current discharging a capacitor and is cleared by a supply-drop detector was drawn: ready then fell within 0.28 us of the dip and rose 16.8 to 31.0 us after it, after V_PTAT had settled, at the three corners at -40 and 125 C, the start-up rows were met and the dip record gave no done across the dip and 601 after it (schematic). It was not taken, because it made the front end's power-ups about 65% and the conversions about 6% dearer in CPU, which the CI's 10,000 s cannot carry. Open in signoff/pending (ready_on_dip).
 
+
+Findings of the review of the corners, drawn array, model and logic
+-------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - G1, G2
+     - 3 dB of loop gain margin, and 5.1 C of trimmed noise at 125 C at 3 sigma.
+     - serious
+     - Filtered bias for the op-amp's sinks.
+     - gain_margin, trimmed_noise. Result: 25.9 dB, 1.75 C (CI run named in the README).

@@ -324,9 +324,11 @@ proc bench::frontend_points {name points} {
         append body "option temp=$temp\n"
         append body "save v(vptat)\n"
         # the front end alone has no clock, so its own truncation error sets the step
-        append body "tran 0.1u 160u 0 1u uic\n"
-        append body "meas tran early avg v(vptat) from=140u to=145u\n"
-        append body "meas tran vptat_$index avg v(vptat) from=155u to=160u\n"
+        # 80 us after the ramp: at slow_cold and -40 C V_PTAT still moved 0.14 mV between
+        # 140 and 160 us, within the start-up row but not within the drift allowed here
+        append body "tran 0.1u 180u 0 1u uic\n"
+        append body "meas tran early avg v(vptat) from=160u to=165u\n"
+        append body "meas tran vptat_$index avg v(vptat) from=175u to=180u\n"
         append body "let drift_v = abs(vptat_$index - early)\n"
         append body "print drift_v\n"
         append body ".endc\n"
