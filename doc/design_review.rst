@@ -19,7 +19,7 @@ Findings of the first review
      - The array (1.24 pF) settled through 250 kohm with the top plates opening at E1.5, so a conversion that started from the previous DAC state read 2.3 LSB low at typical and 5 LSB low at slow, with a sign that follows temperature.
      - serious
      - The sampler tracks while idle, the top plates open at E2 (a 2 us window), and the output leg carries 2I into R2 of 110 kohm (tau 0.19 us at slow).
-     - The conversion rows, and a SAR-level case that converts right after a conversion at the other end of the input range. Result: conversions of 0.700, 0.410 and 0.528 V chained from the opposite DAC state read 796, 466 and 600, within +0.06 to -0.25 LSB, and the bus is within 0.015 LSB of the input at E2 (SAR converter records, typical, schematic). In the CI run named in the README the whole macro, with the RTL logic in d_cosim and the extracted array, reads within -0.49 to +0.62 LSB at all nine points of the convert bench. The first conversion after power-up needs the logic idle and tracking before its start edge (design note "First conversion read V_PTAT while the array still pulled it"; the datasheet, section Timing).
+     - The conversion rows, and a SAR-level case that converts right after a conversion at the other end of the input range. Result: conversions of 0.700, 0.410 and 0.528 V chained from the opposite DAC state read 796, 466 and 600, within +0.06 to -0.25 LSB, and the bus is within 0.015 LSB of the input at E2 (SAR converter records, typical, schematic). In the CI run named in the README the whole macro, with the RTL logic in d_cosim and the extracted array, reads within -0.83 to +0.83 LSB at all nine points of the convert bench. The first conversion after power-up needs the logic idle and tracking before its start edge (design note "First conversion read V_PTAT while the array still pulled it"; the datasheet, section Timing).
    * - R2
      - npn13G2's ideality rises 150 ppm/K, so the trimmed reading was 5.9 K high at 125 C and 2.3 K low at -40 C at every corner.
      - serious
@@ -34,7 +34,7 @@ Findings of the first review
      - The 27 C reading is itself quantised and a trim step at code 0 is larger than at mid-range, so the residual reached 1.26 K at 125 C and the corner budget 2.2 K.
      - serious
      - 16 bipolar units, a trim of +/-5% in 0.32% steps, and both terms in the budget (1.03 K).
-     - pytest cases of the trim procedure at words 0, 16 and 31 with the reading at both edges of its LSB (tests/test_trim.py), and mismatch_trimmed. Result: the cases of tests/test_trim.py pass under `make test` (pytest, 82 cases in the CI run named in the README, with those of the report reader, the logic, the bench library, the settling measure, the array weight and the kit-rule measurement, in the CI run named in the README). mismatch_trimmed: over 50 fixed-seed samples at typical the trimmed error stays within -1.9 to +2.6 C (same run, schematic).
+     - pytest cases of the trim procedure at words 0, 16 and 31 with the reading at both edges of its LSB (tests/test_trim.py), and mismatch_trimmed. Result: the cases of tests/test_trim.py pass under `make test` (pytest, 82 cases in the CI run named in the README, with those of the report reader, the logic, the bench library, the settling measure, the array weight and the kit-rule measurement, in the CI run named in the README). mismatch_trimmed: over 50 fixed-seed samples at typical the trimmed error stays within -1.9 to +2.1 C (same run, schematic).
    * - R5
      - The floating top plate was compared with vref through 100 ohm, so kickback stayed on one side (up to 7.5 LSB for an offset-sized pair), and the comparator's random offset was in no budget.
      - serious
@@ -59,17 +59,17 @@ Findings of the first review
      - About 137 whole-macro conversions with transistor logic took 34 minutes or more on 8 cores before DRC, LVS, the flow and faults.
      - serious
      - Transistor-level logic in convert and power only, RTL logic in d_cosim with kit-cell drivers in the trim benches, and power from one conversion plus idle clocks.
-     - CPU time per conversion of both kinds and the whole CI time, recorded in the README. Result: after finding F4 the convert bench also runs the logic in d_cosim, and only the power bench keeps the gate netlist. One d_cosim conversion from the power-up took 67 to 114 s of CPU, 90 s on average, and the whole CI run, with 81 conversions, the model's benches and the flow, 9,316 s of CPU and 39 min 35 s on 8 cores with at most 4 simulations at once (the CI run named in the README; the runs of 2026-12-25 before the model took 8,733 s and 9,968 s, and on 2026-12-24 the last took 28,218 s and the first 58,175 s).
+     - CPU time per conversion of both kinds and the whole CI time, recorded in the README. Result: after finding F4 the convert bench also runs the logic in d_cosim, and only the power bench keeps the gate netlist. One d_cosim conversion from the power-up took 105 to 148 s of wall time in the convert bench, and the whole CI run, with 81 conversions, the model's benches, the noise bench and the flow, 13,209 s of CPU and 56 min 23 s on 8 cores with at most 4 simulations at once (the CI run named in the README). The run at bd01f88 took 9,316 s and 39 min 35 s on an idle machine with 90 s of CPU a conversion, and the same conversion deck took 138.9 s before the filtered sink bias and 126.9 s after it, side by side on 2026-12-26 (README, section Run time).
    * - R10
      - Output-leg mismatch at 0.29 V of headroom moved with temperature after trim, so the worst of 50 samples reached 3.6 K.
      - serious
      - Cascoded mirror devices of 100 um2 or more, and all terms in the budget (0.75 K sigma).
-     - mismatch_trimmed. Result: over 50 fixed-seed samples at typical the trimmed error stays within -1.9 to +2.6 C at -40, 27 and 125 C with the resized mirror (CI run named in the README, schematic).
+     - mismatch_trimmed. Result: over 50 fixed-seed samples at typical the trimmed error stays within -1.9 to +2.1 C at -40, 27 and 125 C with the resized mirror (CI run named in the README, schematic).
    * - R11
      - The transistors keep about 0.6 K of non-gain error at 125 C, so a single-slope model trimmed on its own reading cannot agree within 0.5 C.
      - serious
      - The model takes V_PTAT at the five temperatures from core runs, the array and comparator from block runs, and applies the transistors' trim word.
-     - model_agreement. Result: the model takes V_PTAT at the five temperatures from power-ups of the front end at the transistors' trim word, the capacitance matrix from an AC run of the extracted array at the corner, and the offset from a block run of the comparator. Its readings agree with the whole macro's within 0.5 C at typical and fast_hot, one code at 0, 85 and 125 C, and exactly at slow_cold (agreement bench, CI run named in the README; model records). The comparator's block run reads no offset within its 0.05 mV step, and the one-code differences follow the transistors' own conversion error, which the model leaves out, such as the drivers' leakage at fast_hot.
+     - model_agreement. Result: the model takes V_PTAT at the five temperatures from power-ups of the front end at the transistors' trim word, the capacitance matrix from an AC run of the extracted array at the corner, and the offset from a block run of the comparator. Its readings agree with the whole macro's within 0.5 C at typical and fast_hot, one code at 125 C at typical and at -40, 0, 85 and 125 C at fast_hot, and exactly at slow_cold (agreement bench, CI run named in the README; model records). The comparator's block run reads no offset within its 0.05 mV step, and the one-code differences follow the transistors' own conversion error, which the model leaves out, such as the drivers' leakage at fast_hot.
    * - R12
      - Without a termination unit the input weighs 31 + 31/32 units, so the code is 0.87 LSB low at code 895.
      - minor
@@ -79,12 +79,12 @@ Findings of the first review
      - Each unit leaks about 80 pA to the substrate at 125 C, so the 8x node's extra units steal 0.3% of the branch current and read 0.5 K high.
      - minor
      - Dummy units on the 1x node with the same junction area.
-     - temperature_error at 125 C, fast corner. Result: over the three corners, five temperatures and three supplies the trimmed error stays within -1.4 to +0.1 C (CI run named in the README, extracted array). At fast_hot and 125 C it is -0.4 C at 1.08 and 1.2 V and +0.1 C at 1.32 V. The drivers' pull-downs leak about 5 nA from the tracking bus at ff and 125 C, about 0.3 K low (crossing record), which is more than the bipolars' leakage.
+     - temperature_error at 125 C, fast corner. Result: over the three corners, five temperatures and three supplies the trimmed error stays within -1.4 to +0.1 C (CI run named in the README, extracted array). At fast_hot and 125 C it is -1.4 C at 1.08 V and -0.9 C at 1.2 and 1.32 V, with the trim word 15 chosen from a trim reading of 601. The drivers' pull-downs leak about 5 nA from the tracking bus at ff and 125 C, about 0.3 K low (crossing record), which is more than the bipolars' leakage.
    * - R14
      - n_F = 1.018 makes Delta V_BE rise 182 uV/K, which used up 2.9% of the downward trim.
      - minor
      - R2 designed for 182 uV/K.
-     - The untrimmed spread row's mean near zero. Result: mean -/+ 3 sigma of 50 samples at typical reads -15.98 to +17.72 C, a mean of +0.87 C, with the resized mirror (CI run named in the README, schematic).
+     - The untrimmed spread row's mean near zero. Result: mean -/+ 3 sigma of 50 samples at typical reads -16.77 to +16.95 C, a mean of +0.09 C, with the resized mirror (CI run named in the README, schematic).
    * - R15
      - cap_cmim mismatch of 0.27% a unit gives 0.34 LSB sigma of DNL at the largest transition, which the nominal DNL row cannot see.
      - minor
@@ -117,7 +117,7 @@ Findings of the second reading
      - The supply row compared whole codes, so with 0.5 C steps a shift of up to 1.9 LSB (0.95 C) could read as 0.5 C on one part and 1.0 C on another.
      - serious
      - The supply bench also reads, at each supply, the input with its fraction of an LSB from the top-plate residues before the first and the last decision (the difference scales the residue into LSB), and prints the larger of the whole-code and the fine shift. The fine reading leaves out the comparator's offset, which the whole codes carry. Until finding F4 it bisected the die temperature instead, in 12 conversions a corner.
-     - supply_sensitivity. Result: the fine readings at 1.08, 1.2 and 1.32 V are 598.80, 598.89 and 598.88 LSB at typical, 600.23, 600.17 and 600.10 at slow_cold and 600.27, 600.47 and 600.53 at fast_hot, and the whole codes do not change, so the printed shift is -0.10 C at the worst, at fast_hot (CI run named in the README, extracted array).
+     - supply_sensitivity. Result: the fine readings at 1.08, 1.2 and 1.32 V are 599.35, 599.43 and 599.47 LSB at typical, 600.44, 600.39 and 600.37 at slow_cold and 600.80, 601.00 and 601.07 at fast_hot. At fast_hot the whole code at 1.08 V falls one below those at 1.2 and 1.32 V, so the printed shift is -0.5 C there, at the row's limit (CI run named in the README, extracted array).
 
 Findings of the review of the first circuit
 -------------------------------------------
@@ -137,12 +137,12 @@ The first whole circuit was reviewed from its CI runs and scratch runs, and the 
      - With vdd ramped in 5 us, V_PTAT swings between 0 and 0.9 V every 40 to 60 us for the whole run at typical 27 C and slow_cold -40 C; the loop overshoots into the state where neither branch conducts, and a start-up released by the op-amp's own bias lets go too early. The locked row's 100 us ramp hides it.
      - serious
      - A start-up that compares a 1/200 copy of a branch current, taken through the mirror and cascode gates, with a reference of its own, pulls both gates with limited currents and holds the op-amp's second stage off while active, and gives a logic-level ready. Rows for a step, ramps of 1 to 100 us and a 1 us dip to half the supply in the project's configuration, each run lasting 150 us past its ramp or dip (P4).
-     - startup_step, startup_ramp, startup_dip and the locked startup row. Result: V_PTAT settles within 36.5 us after a step, 36.1 us after ramps of 1 to 100 us, 20.4 us after the dip and 20.8 us after the locked 100 us ramp, at the three corners at -40 and 125 C, with ready high (CI run named in the README, schematic). The op-amp fault still fails the startup row at the three corners. Design notes on the start-up's release, the sense node's leakage, the timestep stop and the copy after the mirror resize.
+     - startup_step, startup_ramp, startup_dip and the locked startup row. Result: V_PTAT settles within 41.9 us after a step, 41.7 us after ramps of 1 to 100 us, 37.6 us after the dip and 37.2 us after the locked 100 us ramp, at the three corners at -40 and 125 C, with ready high (CI run named in the README, schematic). The op-amp fault still fails the startup row at the three corners. Design notes on the start-up's release, the sense node's leakage, the timestep stop and the copy after the mirror resize.
    * - F2
      - Kit cells on a supply node behind any resistance stop ngspice at clock edges, so the gate-level macro gave no figure at typical -40 C and slow_cold 27 C.
      - serious
      - Every bench feeds vdd through 1 mohm.
-     - The conversion rows. Result: with the RTL logic behind 1 mohm, typical -40 C converts to 466 and slow_cold 27 C to 600, and all nine points read within -0.49 to +0.62 LSB (CI run named in the README). The d_cosim decks still need chgtol 1e-16, now with trapezoidal integration (note on the CI run time). The power deck's gate netlist stopped at 163.5 us once the logic took ready, and now runs trapezoidal with a 0.5 us bound and 200 iterations a step (note on the power deck's stop).
+     - The conversion rows. Result: with the RTL logic behind 1 mohm, typical -40 C converts to 465 and slow_cold 27 C to 598, and all nine points read within -0.83 to +0.83 LSB (CI run named in the README). The d_cosim decks still need chgtol 1e-16, now with trapezoidal integration (note on the CI run time). The power deck's gate netlist stopped at 163.5 us once the logic took ready, and now runs trapezoidal with a 0.5 us bound and 200 iterations a step (note on the power deck's stop).
    * - F3
      - The trim reading passed between runs through a file beside the run folders, which a fault run or a stale folder could read.
      - serious
@@ -152,12 +152,12 @@ The first whole circuit was reviewed from its CI runs and scratch runs, and the 
      - The CI took 28,218 s of CPU, about 4 h on 2 cores, past CI's 2 h.
      - serious
      - The RTL logic in convert, xtrtol 7, a 1 us bound with codes checked against a 20 ns bound at three corners and three temperatures, trapezoidal integration checked the same way, one thread a run, no shared reading, the supply shift from the residues, `minutes` on the long benches.
-     - The whole CI run, timed with /usr/bin/time. Result: 9,316 s of CPU with the model's linearity and agreement benches, the logic's bench, reset test and flow, and two more faults added (CI run named in the README), within 10,000 s. For that, the benches run their conversions one at a time and signoff at most 4 simulations at once, the supply and agreement benches take their trim word from a front-end power-up, the trim sweep's step bound is 0.5 us and the conversion and power decks allow 200 iterations a step (note on the CI run time, fifth round). Trapezoidal integration read the nine convert codes of the gear decks in 70 to 94 s against 104 to 141 s.
+     - The whole CI run, timed with /usr/bin/time. Result: 9,316 s of CPU with the model's linearity and agreement benches, the logic's bench, reset test and flow, and two more faults added (CI run at bd01f88), within 10,000 s. The CI run named in the README, with the noise bench added, took 13,209 s and 56 min 23 s, over the specification's aim of 30 minutes. For that, the benches run their conversions one at a time and signoff at most 4 simulations at once, the supply and agreement benches take their trim word from a front-end power-up, the trim sweep's step bound is 0.5 us and the conversion and power decks allow 200 iterations a step (note on the CI run time, fifth round). Trapezoidal integration read the nine convert codes of the gear decks in 70 to 94 s against 104 to 141 s.
    * - F5
      - The output mirror reads 1.28 K low at 125 C and 1.08 V, most of the worst trimmed error.
      - serious
      - Mirror legs of 20/5 um unit devices near weak inversion, four a branch leg and eight the output leg, in two common-centroid rows, and a cascode bias that leaves every mirror device 60 mV above saturation at 125 C and 1.08 V (P1).
-     - The mirror-ratio record and temperature_error. Result: the output mirror reads 0.13 to 0.14 K low at 125 C and 1.08 V after the trim at the three corners, against 1.28 K before, with every mirror device 61 to 80 mV above saturation (front-end record, schematic). The trimmed reading at fast_hot is within -0.4 to +0.1 C and at slow_cold within -0.4 to +0.1 C, so the stretch limit is met there; at typical a trim reading of 601 chose word 15 and the worst point is -1.4 C (CI run named in the README, extracted array). The rest of the mirror's error is the output cascodes' drain step and their drain-junction leakage (signoff/pending, output_mirror_ratio).
+     - The mirror-ratio record and temperature_error. Result: the output mirror reads 0.13 to 0.14 K low at 125 C and 1.08 V after the trim at the three corners, against 1.28 K before, with every mirror device 61 to 80 mV above saturation (front-end record, schematic). The trimmed reading at typical is within -0.9 to -0.4 C and at slow_cold within -0.4 to +0.1 C, so the stretch limit is met there; at fast_hot a trim reading of 601 chose word 15 and the worst point is -1.4 C (CI run named in the README, extracted array). The rest of the mirror's error is the output cascodes' drain step and their drain-junction leakage (signoff/pending, output_mirror_ratio).
    * - F6
      - `make convert` took 7 to 14 minutes to print one code.
      - minor
@@ -167,17 +167,17 @@ The first whole circuit was reviewed from its CI runs and scratch runs, and the 
      - At 100 um2 a device toward weak inversion, a threshold offset leaves about 0.8 K sigma at 125 C after the trim from the output leg.
      - serious
      - Mirror legs as repeated unit devices in common centroid, sized with F5, and mismatch_trimmed at 125 C at once.
-     - mismatch_trimmed over 50 samples at typical. Result: within -1.9 to +2.6 C, against -1.9 to +1.6 C with the first mirror, and the untrimmed 3 sigma spans -16.0 to +17.7 C (CI run named in the README, schematic).
+     - mismatch_trimmed over 50 samples at typical. Result: within -1.9 to +2.1 C, against -1.9 to +1.6 C with the first mirror, and the untrimmed 3 sigma spans -16.8 to +17.0 C (CI run named in the README, schematic).
    * - P2
      - 1 mohm alone was not shown to carry the conversions where the gate-level macro stopped.
      - serious
      - Show the RTL conversions at typical -40 C and slow_cold 27 C first.
-     - The convert bench. Result: 466 and 600, -0.40 and +0.37 LSB, with trapezoidal integration (CI run named in the README).
+     - The convert bench. Result: 465 and 598, -0.13 and -0.01 LSB, with trapezoidal integration (CI run named in the README).
    * - P3
      - The CPU budget counted conversions at a time per conversion not measured on an idle core, and a trimmed run a corner could pass the default 30 minutes on a slow machine.
      - serious
      - Measure one conversion on an idle core, count every run with the fault reruns, and set `minutes` on the long benches.
-     - The README's CPU table. Result: 90 s a d_cosim conversion on average in the CI run, 9,316 s for the whole CI; convert has 45 minutes a run, supply, power and agreement 60, trimmed 100.
+     - The README's run-time table. Result: 105 to 148 s of wall time a d_cosim conversion in the convert bench of the CI run, 13,209 s of CPU for the whole CI; convert has 45 minutes a run, supply, power and agreement 60, trimmed 100.
    * - P4
      - A start-up run that ends shortly after the ramp can end between two collapses.
      - serious

@@ -26,26 +26,28 @@ The pins, the transfer line, the timing and the trim are given in the datasheet 
 
 ## Results
 
-The table is signoff's spec/table.md from the .ci/run of 2026-12-25 at commit bd01f88, on a clean clone with ../shared beside it and an empty HOME (`signoff run -j 4 signoff/khutor_thermo.toml`). Its verdict is SIGNOFF PASS: lock 2 of 2, every row of the specification met, and the three planted faults (op-amp inputs swapped, bridge sized by 32, comparator decision inverted) each fail their row. The same run gave SIGNOFF PASS for signoff/sar_cdac.toml (DRC, LVS, extraction, the lsb_weight row at three corners and the layout fault) and for signoff/crossings.toml. signoff/pending lists the design items that stay open.
+The table is signoff's spec/table.md from the .ci/run of 2026-12-26 at commit e54d858, on a clean clone with ../shared beside it and an empty HOME (`signoff run -j 4 signoff/khutor_thermo.toml`). Its verdict is SIGNOFF PASS: lock 2 of 2, every row of the specification met, and the three planted faults (op-amp inputs swapped, bridge sized by 32, comparator decision inverted) each fail their row. The same run gave SIGNOFF PASS for signoff/sar_cdac.toml (DRC, LVS, extraction, the lsb_weight row at three corners and the layout fault) and for signoff/crossings.toml. signoff/pending lists the design items that stay open.
 
 The sampler, drivers, comparator and front end are simulated from their schematics with estimated wire loads, and the bridge-capacitor array from its extracted layout, in every row that converts: the cells.spice of each convert, trimmed, supply, agreement and power run holds the flat extracted sar_cdac, while signoff's status column still says "on the schematic" for those rows. The phase margin and the core's operating points are schematic only. The DNL row comes from the model with the capacitance matrix of the extracted array, measured at each corner, and the agreement row compares the model with the whole macro. The whole-macro conversions run the logic from its RTL in d_cosim with kit cells on every pin, and the power row runs the logic's gate netlist on the kit's cells. The flow rows come from the routed logic (OpenROAD, ihp-sg13g2 platform).
 
-The stretch limit of the trimmed reading (1 C) is met at slow_cold and fast_hot and missed at typical, where the trim reading at 27 C was 601 and chose word 15, so every point reads 0.4 to 0.9 C low and 125 C at 1.08 V reads -1.4 C. One trim step moves the reading at 125 C by about 1.3 C, so the stretch limit is within one trim step there. The supply row reads -0.5 C at typical, its limit, because the fine reading at 1.08 V lies 0.007 LSB above a transition and the whole code at 1.08 V fell one code below those at 1.2 and 1.32 V; the fine readings move by 0.06 LSB (0.03 C) over the supply range.
+The stretch limit of the trimmed reading (1 C) is met at typical and slow_cold and missed at fast_hot, where the trim reading at 27 C was 601 and chose word 15, so every point reads 0.4 to 1.4 C low and 125 C at 1.08 V reads -1.4 C. One trim step moves the reading at 125 C by about 1.3 C, so the stretch limit is within one trim step there. The supply row reads -0.5 C at fast_hot, its limit, because the fine reading at 1.2 V lies 0.004 LSB above a transition and the whole code at 1.08 V fell one code below those at 1.2 and 1.32 V; the fine readings move by 0.27 LSB (0.14 C) over the supply range.
+
+The noise row is an estimate from .noise, because ngspice's devices are silent in a transient. The noise bench runs .noise of the input that the converter samples, with the tracking converter as load, at operating points taken from power-ups. A reading carries 0.76 to 0.78 LSB rms at 125 C, and 3 sigma of a trimmed reading's noise at 125 C is 1.74 to 1.75 C, within the row's 2 C. Added on either side of the trimmed readings at 125 C it gives -3.1 to +1.4 C, so the 2 C accuracy is missed with noise at 125 C; this stands open in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole macro in ngspice, every analog block on transistors and the logic acting: code + 0.5 against 1024 V_PTAT / V_REF, done 12 clocks after start | at least -2, at most 2 | 0.61623 | LSB | typical temp=27 | -0.4924 | 0.61623 | met on the schematic |
-| the same conversion at every corner | at least -2, at most 2 | 0.61623 | LSB | typical temp=27 | -0.4924 | 0.61623 | met on the schematic |
-| reading after a one-point trim at 27 C and 1.2 V; transistors, with the extracted array | at least -2, at most 2 | -1.4 | C | typical | -1.4 | 0.1 | met on the schematic |
-| the same reading held to the stretch limit | at least -1, at most 1 | -1.4 | C | typical | -1.4 | 0.1 | missed on the schematic (stretch) |
-| core operating points at -40, 27 and 125 C with fixed-seed mismatch, trimmed at 27 C; every sample | at least -3.5, at most 3.5 | 2.6 | C | typical sample 11 | -1.9 | 2.6 | met on the schematic |
-| untrimmed reading error at 27 C, reported as mean -/+ 3 sigma | no limit | -15.979 | C | typical, 3sigma of 50 samples | -15.979 | 17.719 | measured on the schematic (stretch) |
-| reading shift over 1.08 to 1.32 V at 27 C; transistors | at least -0.5, at most 0.5 | -0.5 | C | typical temp=27 | -0.5 | -0.038 | met on the schematic |
-| trimmed V_PTAT at 125 C, so the output mirror keeps its headroom at 1.08 V | at most 0.85 | 0.70048 | V | typical temp=125 vdd=1.08 | 0.69919 | 0.70048 | met on the schematic |
-| smallest rise of V_PTAT from one trim code to the next, over all 31 steps | at least 0 | 0.2858 | % | slow_cold temp=125 | 0.2858 | 0.30252 | met on the schematic |
-| core loop through the Miller op-amp; schematic | at least 55 | 67.816 | deg | fast_hot temp=-40 | 67.816 | 74.593 | met on the schematic |
-| from the end of a 100 us supply ramp until V_PTAT stays within 0.5 LSB of its final value, which lies within 5% of the transfer line | at most 50 | 20.784 | us | slow_cold temp=-40 | 3.05 | 20.784 | met on the schematic |
-| all supply and reference pins at 10 kS/s, clock running; transistors | at most 25 | 18.614 | uW | typical | 18.614 | 18.614 | met on the schematic |
+| whole macro in ngspice, every analog block on transistors and the logic acting: code + 0.5 against 1024 V_PTAT / V_REF, done 12 clocks after start | at least -2, at most 2 | -0.50732 | LSB | typical temp=125 | -0.50732 | 0.25054 | met on the schematic |
+| the same conversion at every corner | at least -2, at most 2 | -0.83142 | LSB | fast_hot temp=-40 | -0.83142 | 0.82683 | met on the schematic |
+| reading after a one-point trim at 27 C and 1.2 V; transistors, with the extracted array | at least -2, at most 2 | -1.4 | C | fast_hot | -1.4 | 0.1 | met on the schematic |
+| the same reading held to the stretch limit | at least -1, at most 1 | -1.4 | C | fast_hot | -1.4 | 0.1 | missed on the schematic (stretch) |
+| core operating points at -40, 27 and 125 C with fixed-seed mismatch, trimmed at 27 C; every sample | at least -3.5, at most 3.5 | 2.1 | C | typical sample 39 | -1.9 | 2.1 | met on the schematic |
+| untrimmed reading error at 27 C, reported as mean -/+ 3 sigma | no limit | -16.771 | C | typical, 3sigma of 50 samples | -16.771 | 16.951 | measured on the schematic (stretch) |
+| reading shift over 1.08 to 1.32 V at 27 C; transistors | at least -0.5, at most 0.5 | -0.5 | C | fast_hot temp=27 | -0.5 | 0.026 | met on the schematic |
+| trimmed V_PTAT at 125 C, so the output mirror keeps its headroom at 1.08 V | at most 0.85 | 0.70065 | V | fast_hot temp=125 vdd=1.08 | 0.69867 | 0.70065 | met on the schematic |
+| smallest rise of V_PTAT from one trim code to the next, over all 31 steps | at least 0 | 0.28588 | % | slow_cold temp=125 | 0.28588 | 0.30258 | met on the schematic |
+| core loop through the Miller op-amp; schematic | at least 55 | 66.306 | deg | fast_hot temp=-40 | 66.306 | 70.943 | met on the schematic |
+| from the end of a 100 us supply ramp until V_PTAT stays within 0.5 LSB of its final value, which lies within 5% of the transfer line | at most 50 | 37.15 | us | slow_cold temp=-40 | 20.35 | 37.15 | met on the schematic |
+| all supply and reference pins at 10 kS/s, clock running; transistors | at most 25 | 18.29 | uW | typical | 18.29 | 18.29 | met on the schematic |
 | model with the extracted array capacitances | at most 0.5 | 0.2381 | LSB | slow_cold | 0.1119 | 0.2381 | met |
 | model against transistors, trimmed readings at -40, 0, 40, 85 and 125 C | at most 0.5 | 0.5 | C | typical | 0 | 0.5 | met on the schematic |
 | bounding box of the drawn bridge-capacitor array, reported | no limit | 6511.3 | um2 | the bounding box of sar_cdac | 6511.3 | 6511.3 | measured (stretch) |
@@ -54,9 +56,12 @@ The stretch limit of the trimmed reading (1 C) is met at slow_cold and fast_hot 
 | worst setup slack of the routed logic at the slow and fast corners | at least 0 | 99.07 | ns | typical | 99.07 | 99.07 | met |
 | worst hold slack of the routed logic at the slow and fast corners | at least 0 | 0.124 | ns | typical | 0.124 | 0.124 | met |
 | routing and DRC violations of the routed logic | at least 0, at most 0 | 0 | count | typical | 0 | 0 | met |
-| from a supply step with a 10 ns edge until V_PTAT stays within 0.5 LSB of its final value, which lies within 5% of the transfer line, with ready high | at most 50 | 36.487 | us | slow_cold ramp=10n temp=-40 | 18.048 | 36.487 | met on the schematic |
-| the same from the end of a supply ramp of 1 to 100 us | at most 50 | 36.071 | us | slow_cold ramp=1u temp=-40 | 3.0151 | 36.071 | met on the schematic |
-| the same from the end of a 1 us dip of the supply to half its value, after a power-up along the 100 us ramp | at most 50 | 20.411 | us | slow_cold temp=-40 | 9.969 | 20.411 | met on the schematic |
+| 3 sigma of the trimmed reading's noise at 125 C: the reading's own and the trim reading's scaled by 398/300; an estimate from .noise of the sampled input, 1 Hz to 1 GHz, with the tracking converter as load | at most 2 | 1.7535 | C | slow_cold | 1.7407 | 1.7535 | met on the schematic |
+| core loop through the Miller op-amp, at every crossing of -180 degrees up to 1 GHz; schematic | at least 10 | 25.936 | dB | fast_hot temp=125 | 25.936 | 30.953 | met on the schematic |
+| largest closed-loop gain of the core loop against its low-frequency value; schematic | at most 1.3 | 1.0262 | ratio | fast_hot temp=-40 | 1.0087 | 1.0262 | met on the schematic |
+| from a supply step with a 10 ns edge until V_PTAT stays within 0.5 LSB of its final value, which lies within 5% of the transfer line, with ready high | at most 50 | 41.917 | us | slow_cold ramp=10n temp=125 | 23.039 | 41.917 | met on the schematic |
+| the same from the end of a supply ramp of 1 to 100 us | at most 50 | 41.704 | us | slow_cold ramp=1u temp=125 | 20.317 | 41.704 | met on the schematic |
+| the same from the end of a 1 us dip of the supply to half its value, after a power-up along the 100 us ramp | at most 50 | 37.631 | us | slow_cold temp=-40 | 18.405 | 37.631 | met on the schematic |
 
 ## Set-up and use
 
@@ -89,24 +94,23 @@ Every test (pytest, tcltest and `signoff run` on each configuration in signoff/)
 | doc/ | datasheet, design review, records, failure notes and the datasheet's plots |
 | scripts/ | set-up, and the plots of the datasheet (`make plots`, which needs matplotlib) |
 
-## CPU time
+## Run time
 
-The .ci/run named above took 9,316 s of CPU (9,218 s user, 98 s system) and 39 min 35 s on 8 cores, timed with /usr/bin/time, within the 10,000 s that CI may use. signoff runs at most 4 simulations at once (`-j 4`, set in the Makefile), because a conversion takes about 8% more CPU beside 7 others than alone, and every bench runs its conversions one at a time. A 2-core machine would take about 78 minutes for the same CPU, inside the 2 h that CI allows.
+The .ci/run named above took 56 min 23 s on 8 cores and 13,209 s of CPU (13,084 s user, 125 s system), timed with /usr/bin/time. This is over the specification's aim of 30 minutes. signoff runs at most 4 simulations at once (`-j 4`, set in the Makefile), and every bench runs its conversions one at a time, so the trimmed bench's 16 conversions a corner in series set the wall time.
 
-The CPU of each ngspice run of that CI was taken by a wrapper on PATH around ngspice, outside the clone:
+The wall time of each bench's run folders in that run, from the first file written to the last, summed over the bench's corners:
 
-| Bench | ngspice runs | CPU |
-|---|---|---|
-| trimmed | 48 conversions | 4,295 s |
-| agreement | 15 conversions, and front-end power-ups, comparator and array runs | 1,437 s |
-| convert | 9 conversions | 867 s |
-| supply | 9 conversions and 3 front-end power-ups | 807 s |
-| core_mismatch | 200 front-end power-ups | 434 s |
-| startup_ramp, startup_dip, startup | 45 | 566 s |
-| power | 1 gate-level conversion | 319 s |
-| trim_sweep, opamp_loop, headroom | 24 | 137 s |
-| faults of khutor_thermo | 15 | 65 s |
-| crossings, and the sar_cdac weight runs and fault | 8 | 55 s |
-| everything else: builds, pytest, the flow, DRC, LVS, extraction, Icarus, signoff | | 335 s |
+| Bench | ngspice runs | Run folders | Longest folder |
+|---|---|---|---|
+| trimmed | 48 conversions | 5,981 s | 2,046 s |
+| agreement | 15 conversions, and front-end power-ups, comparator and array runs | 2,168 s | 744 s |
+| supply | 9 conversions and 3 front-end power-ups | 1,190 s | 421 s |
+| convert | 9 conversions | 1,149 s | 148 s |
+| startup_ramp, startup_dip, startup | 45 | 768 s | 29 s |
+| noise | 6 power-ups with the tracking converter, and 6 operating points with .noise | 377 s | 134 s |
+| power | 1 gate-level conversion | 361 s | 361 s |
+| core_mismatch | 200 front-end power-ups | 307 s | 8 s |
+| opamp_loop, trim_sweep, headroom | 24 | 216 s | 39 s |
+| flow | 1 | 110 s | 110 s |
 
-A whole-macro conversion with the logic in d_cosim took 67 to 114 s of CPU in that run, 90 s on average, from the 150 us power-up with trapezoidal integration, chgtol 1e-16, xtrtol 7, 200 iterations a step and a 1 us bound. The 81 conversions took 7,323 s, four fifths of the CI. The run before it, at e18801f with the same decks, gave the same table in 9,766 s. The benches have `minutes` for a 2-core machine: 45 (convert), 60 (supply, power, agreement) and 100 (trimmed). The earlier runs, what changed and what was tried and not taken are in the note on the CI run time.
+A whole-macro conversion with the logic in d_cosim took 105 to 148 s of wall time in the convert bench of that run, from the 150 us power-up with trapezoidal integration, chgtol 1e-16, xtrtol 7, 200 iterations a step and a 1 us bound. The earlier run at bd01f88, on an idle machine, took 9,316 s of CPU and 39 min 35 s, with 90 s of CPU a conversion on average. The same convert deck at typical and 27 C, run side by side with the front end before and after the filtered sink bias on the same machine on 2026-12-26, took 138.9 s and 126.9 s of CPU with the same number of time points, so the longer run comes from the machine, not from the circuit. The benches have `minutes` for a 2-core machine: 45 (convert), 60 (supply, power, agreement) and 100 (trimmed). The earlier runs, what changed and what was tried and not taken are in the note on the CI run time.

@@ -78,7 +78,7 @@ The trim spans +/-5% of gain in 31 steps of 0.32%, and only the gain moves. A re
 
 ## Electrical characteristics
 
-The figures are from the .ci/run of 2026-12-25 named in the README (commit bd01f88), except where a record is named. The typical corner is tt, 1.2 V and 27 C, slow_cold is ss, 1.08 V and -40 C with the resistors, capacitors and bipolars at their worst case, and fast_hot is ff, 1.32 V and 125 C at their best case. A row that converts simulates the whole macro on transistors with the extracted bridge-capacitor array, the other blocks from their schematics with estimated wire loads, and the logic from its RTL in d_cosim behind kit cells.
+The figures are from the .ci/run of 2026-12-26 named in the README (commit e54d858), except where a record is named. The typical corner is tt, 1.2 V and 27 C, slow_cold is ss, 1.08 V and -40 C with the resistors, capacitors and bipolars at their worst case, and fast_hot is ff, 1.32 V and 125 C at their best case. A row that converts simulates the whole macro on transistors with the extracted bridge-capacitor array, the other blocks from their schematics with estimated wire loads, and the logic from its RTL in d_cosim behind kit cells.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|

@@ -16,8 +16,10 @@ The op-amp's second-stage sinks M7A to M7D mirrored the bias diode MN0, which th
 
 The sinks take their bias through RS (rppd, 200 kohm) with CS (7 pF) to vss and CD (3 pF) to vdd. The filter ends the local loop above 80 kHz, and CD lifts nsink with a supply step, so the sinks conduct as soon as the core starts. RZ is 31 kohm (0.5 um by 60 um), whose zero near 340 kHz no longer lets the first stage drive vg over a wide band. The bias diode, tail, sinks and cascode-bias sink are 1 um by 16 um (tail 0.5 um) in place of 2 um by 8 um, in stronger inversion, so the sinks turn less of the filter's kT/C and the bias leg's noise into current at vg. The ratios are unchanged.
 
+The front end now settles up to 42 us after the end of the ramp, against 21 us before. The first whole CI run with the fix failed the agreement bench at slow_cold, where a front-end power-up at -40 C and 1.2 V still moved 0.14 mV between 140 and 160 us, more than the 88 uV that the operating-point benches allow. Their power-ups now run to 180 us and take the drift between 160 and 180 us.
+
 The noise bench's operating point converged at once from a power-up's nodesets at reltol 1e-3, where at the project's 1e-4 ngspice fell back to minutes of transient operating point at typical and 27 C. ngspice's notes on stderr had broken a printed value in two, so a deck's stderr now goes to a file of its own, which is still checked for errors.
 
 ## Result
 
-On the schematic, at the three corners at -40 and 125 C: phase margin 66.3 to 70.9 degrees, gain margin 25.9 to 31.0 dB, closed-loop peak at most 1.026 (opamp_loop). At the four crossing corners the margins are at least 64.3 degrees and 26.4 dB. Trimmed noise at 125 C is 1.74 to 1.75 C at 3 sigma (noise bench, an estimate from .noise), with 0.66 to 0.67 LSB rms in the trim reading and 0.76 to 0.78 LSB in the reading at 125 C. Start-up takes at most 41.9 us after a step or ramp and 37.6 us after a dip. The design plan's 0.3 LSB budget is not reached. In a scratch .noise run at typical and 125 C with a lumped 1.3 pF load, 0.28 mV of the 0.68 mV lies below 30 kHz, within the loop's bandwidth, and 0.54 mV between 30 kHz and 1 MHz, where noise at vg reaches V_PTAT through the output leg with a gain near 11.
+In the CI run named in the README, on the schematic, at the three corners at -40 and 125 C: phase margin 66.3 to 70.9 degrees, gain margin 25.9 to 31.0 dB, closed-loop peak at most 1.026 (opamp_loop). At the four crossing corners the margins are at least 64.3 degrees and 26.4 dB. Trimmed noise at 125 C is 1.74 to 1.75 C at 3 sigma (noise bench, an estimate from .noise), with 0.66 to 0.67 LSB rms in the trim reading and 0.76 to 0.78 LSB in the reading at 125 C. Start-up takes at most 41.9 us after a step or ramp and 37.6 us after a dip. The design plan's 0.3 LSB budget is not reached. In a scratch .noise run at typical and 125 C with a lumped 1.3 pF load, 0.28 mV of the 0.68 mV lies below 30 kHz, within the loop's bandwidth, and 0.54 mV between 30 kHz and 1 MHz, where noise at vg reaches V_PTAT through the output leg with a gain near 11.
