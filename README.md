@@ -30,9 +30,9 @@ The table is signoff's spec/table.md from the .ci/run of 2026-12-26 at commit e5
 
 The sampler, drivers, comparator and front end are simulated from their schematics with estimated wire loads, and the bridge-capacitor array from its extracted layout, in every row that converts: the cells.spice of each convert, trimmed, supply, agreement and power run holds the flat extracted sar_cdac, while signoff's status column still says "on the schematic" for those rows. The phase margin and the core's operating points are schematic only. The DNL row comes from the model with the capacitance matrix of the extracted array, measured at each corner, and the agreement row compares the model with the whole macro. The whole-macro conversions run the logic from its RTL in d_cosim with kit cells on every pin, and the power row runs the logic's gate netlist on the kit's cells. The flow rows come from the routed logic (OpenROAD, ihp-sg13g2 platform).
 
-The stretch limit of the trimmed reading (1 C) is met at typical and slow_cold and missed at fast_hot, where the trim reading at 27 C was 601 and chose word 15, so every point reads 0.4 to 1.4 C low and 125 C at 1.08 V reads -1.4 C. One trim step moves the reading at 125 C by about 1.3 C, so the stretch limit is within one trim step there. The supply row reads -0.5 C at fast_hot, its limit, because the fine reading at 1.2 V lies 0.004 LSB above a transition and the whole code at 1.08 V fell one code below those at 1.2 and 1.32 V; the fine readings move by 0.27 LSB (0.14 C) over the supply range.
+The stretch limit of the trimmed reading (1 C) is met at typical and slow_cold and missed at fast_hot, where the trim reading at 27 C was 601 and chose word 15, so every point reads 0.4 to 1.4 C low and 125 C at 1.08 V reads -1.4 C. One trim step moves the reading at 125 C by about 1.3 C, so the stretch limit is within one trim step there. The supply row reads -0.5 C at fast_hot, its limit, because the fine reading at 1.2 V lies 0.004 LSB above a transition and the whole code at 1.08 V fell one code below those at 1.2 and 1.32 V; the fine readings move by 0.27 LSB (0.14 C) over the supply range (trimmed and supply benches of that run, transistors with the extracted array).
 
-The noise row is an estimate from .noise, because ngspice's devices are silent in a transient. The noise bench runs .noise of the input that the converter samples, with the tracking converter as load, at operating points taken from power-ups. A reading carries 0.76 to 0.78 LSB rms at 125 C, and 3 sigma of a trimmed reading's noise at 125 C is 1.74 to 1.75 C, within the row's 2 C. Added on either side of the trimmed readings at 125 C it gives -3.1 to +1.4 C, so the 2 C accuracy is missed with noise at 125 C; this stands open in signoff/pending.
+The noise row is an estimate from .noise, because ngspice's devices are silent in a transient. The noise bench runs .noise of the input that the converter samples, with the tracking converter as load, at operating points taken from power-ups. A reading carries 0.76 to 0.78 LSB rms at 125 C, and 3 sigma of a trimmed reading's noise at 125 C is 1.74 to 1.75 C, within the row's 2 C. Added on either side of the trimmed readings at 125 C it gives -3.1 to +1.4 C, so the 2 C accuracy is missed with noise at 125 C (noise and trimmed benches of that run, the front end's schematic with the extracted array). This stands open in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
